@@ -1,0 +1,1 @@
+"""clsense: clocked sense-amplifier cells for IHP SG13G2."""
