@@ -1,0 +1,438 @@
+"""Places a cell's Magic devices in an NMOS and a PMOS strip and draws the rest with klayout.db.
+
+A cell's plan (cells/NAME/plan.py) gives the order of the devices in each strip as a row of
+nets and device names, the column pitches and the wiring in the channel between the strips.
+The devices keep their diffusion and gate from Magic. Contacts, Metal1, the poly between the
+strips, the rails, taps, wells, implants, pins and the boundary are drawn here, and the row
+frame comes only from tech/row.json.
+"""
+
+import argparse
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from clsense import layers
+from clsense.devices import device_name
+from clsense.spice import read_subcircuit
+
+# Kit rules used by the generator
+CONTACT = 0.16
+CONTACT_SPACE = 0.18
+CONTACT_IN_ACTIV = 0.07
+CONTACT_TO_GATE = 0.11
+POLY_CONTACT_TO_ACTIV = 0.14
+POLY_AROUND_CONTACT = 0.07
+METAL1_AROUND_CONTACT = 0.05
+GATE_ENDCAP = 0.18
+POLY_TO_ACTIV = 0.07
+ACTIV_SPACE = 0.21
+POLY_SPACE = 0.18
+STRIP = 0.26
+WIRE = 0.16
+VIA1 = 0.19
+METAL2 = 0.20
+METAL2_AROUND_VIA = 0.05
+PAD_WITH_VIA = 0.31
+PSD_TO_GATE = 0.30
+
+
+class PlanError(Exception):
+    pass
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+
+
+class Region:
+    def __init__(self, left_net, right_net):
+        self.left_net = left_net
+        self.right_net = right_net
+
+    @property
+    def joined(self):
+        return self.left_net == self.right_net
+
+
+class Strip:
+    """One row of devices: nets and devices alternate, '|' splits a region at a break."""
+
+    def __init__(self, kind, text, devices):
+        self.kind = kind
+        self.devices = []
+        self.regions = []
+        tokens = text.split()
+        expect_net = True
+        pending = None
+        for token in tokens:
+            if token == "|":
+                if expect_net or pending is None:
+                    raise PlanError(f"{kind} strip: a break must follow a net")
+                self.regions.pop()
+                pending = (pending[0], None)
+                expect_net = True
+                continue
+            if expect_net:
+                if pending is not None and pending[1] is None:
+                    self.regions.append(Region(pending[0], token))
+                else:
+                    self.regions.append(Region(token, token))
+                pending = (token, token)
+                expect_net = False
+            else:
+                if token not in devices:
+                    raise PlanError(f"{kind} strip: {token} is not in the schematic")
+                device = devices[token]
+                if device.kind != kind:
+                    raise PlanError(f"{token} is not an {kind.upper()}MOS device")
+                self.devices.append(device)
+                expect_net = True
+        if expect_net:
+            raise PlanError(f"{kind} strip must end with a net")
+        for index, device in enumerate(self.devices):
+            left = self.regions[index].right_net
+            right = self.regions[index + 1].left_net
+            if {left, right} != {device.drain, device.source}:
+                raise PlanError(f"{device.name}: the strip puts it between {left} and {right}, "
+                                f"the schematic between {device.drain} and {device.source}")
+
+
+class CellLayout:
+    def __init__(self, name, schematic, row, device_dir, sites):
+        self.name = name
+        self.subcircuit = read_subcircuit(schematic, name)
+        self.row = row
+        self.device_dir = Path(device_dir)
+        self.width = sites * row["site"]["width"]
+        self.height = row["site"]["height"]
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.shapes = {}
+        self.nets = {}
+        self.columns = []
+        self.pins = []
+
+        self.n_bottom = max(row["taps"]["substrate"]["upper_y"] + POLY_TO_ACTIV + GATE_ENDCAP,
+                            row["psd"]["tap"]["upper_y"] + PSD_TO_GATE)
+        self.p_top = min(row["taps"]["well"]["lower_y"] - POLY_TO_ACTIV - GATE_ENDCAP,
+                         row["psd"]["pmos"]["upper_y"] - PSD_TO_GATE)
+
+    # drawing
+    def draw(self, layer, shape, net=None):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(shape)
+        if layer == layers.METAL1 and net is not None:
+            self.nets.setdefault(net, []).append(shape)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        self.draw(layer, box(x0, y0, x1, y1), net)
+
+    # placement
+    def place(self, n_row, p_row, pitches, left, bare=()):
+        devices = self.subcircuit.devices
+        self.n_strip = Strip("n", n_row, devices)
+        self.p_strip = Strip("p", p_row, devices)
+        count = len(self.n_strip.devices)
+        if len(self.p_strip.devices) != count or len(pitches) != count - 1:
+            raise PlanError("both strips need one device a column and one pitch between columns")
+        placed = {device.name for device in self.n_strip.devices + self.p_strip.devices}
+        unplaced = set(devices) - placed
+        if unplaced:
+            raise PlanError(f"not placed: {', '.join(sorted(unplaced))}")
+        self.bare = set(bare)
+
+        x = left + self.diffusion_end(self.n_strip.devices[0])
+        self.columns = [x]
+        for pitch in pitches:
+            x += pitch
+            self.columns.append(x)
+        self.column_names = {}
+        for index, (n_device, p_device) in enumerate(zip(self.n_strip.devices, self.p_strip.devices)):
+            self.column_names[n_device.name] = index
+            self.column_names[p_device.name] = index
+
+        for strip in (self.n_strip, self.p_strip):
+            for index, device in enumerate(strip.devices):
+                self.place_device(strip.kind, device, self.columns[index])
+            self.draw_regions(strip)
+        for index in range(count):
+            self.rect(layers.GATPOLY, self.columns[index] - self.n_strip.devices[index].length / 2,
+                      self.n_top(index) + GATE_ENDCAP,
+                      self.columns[index] + self.p_strip.devices[index].length / 2,
+                      self.p_bottom(index) - GATE_ENDCAP)
+
+    def diffusion_end(self, device):
+        return device.length / 2 + CONTACT_TO_GATE + CONTACT + CONTACT_IN_ACTIV
+
+    def n_top(self, index):
+        return self.n_bottom + self.n_strip.devices[index].width
+
+    def p_bottom(self, index):
+        return self.p_top - self.p_strip.devices[index].width
+
+    def place_device(self, kind, device, x):
+        path = self.device_dir / (device_name(device.model, device.width, device.length) + ".gds")
+        if not path.is_file():
+            raise PlanError(f"no Magic device for {device.name} at {path}")
+        source = db.Layout()
+        source.read(str(path))
+        cell = source.top_cell()
+        activ = db.Region(cell.begin_shapes_rec(source.layer(*layers.ACTIV))).merged()
+        poly = db.Region(cell.begin_shapes_rec(source.layer(*layers.GATPOLY))).merged()
+        body = activ.bbox()
+        if activ.count() != 1 or abs(body.height() - um(device.width)) > 0 \
+                or abs(body.width() - 2 * um(self.diffusion_end(device))) > 0:
+            raise PlanError(f"{path.name}: the generator's diffusion is not the one expected")
+        centre_y = self.n_bottom + device.width / 2 if kind == "n" else self.p_top - device.width / 2
+        shift = db.Trans(um(x) - body.center().x, um(centre_y) - body.center().y)
+        self.top.shapes(self.layout.layer(*layers.ACTIV)).insert(activ.transformed(shift))
+        self.top.shapes(self.layout.layer(*layers.GATPOLY)).insert(poly.transformed(shift))
+
+    def activ_span(self, kind, index):
+        devices = self.n_strip.devices if kind == "n" else self.p_strip.devices
+        widths = [devices[i].width for i in (index - 1, index) if 0 <= i < len(devices)]
+        if kind == "n":
+            return self.n_bottom, self.n_bottom + min(widths)
+        return self.p_top - min(widths), self.p_top
+
+    def region_contacts(self, kind, index):
+        """Contact centres (x) of region index: one for a joined region, two at a break."""
+        strip = self.n_strip if kind == "n" else self.p_strip
+        count = len(self.columns)
+        region = strip.regions[index]
+        half = CONTACT_TO_GATE + CONTACT / 2
+        if index == 0:
+            device = strip.devices[0]
+            return [(region.right_net, self.columns[0] - device.length / 2 - half)]
+        if index == count:
+            device = strip.devices[-1]
+            return [(region.left_net, self.columns[-1] + device.length / 2 + half)]
+        left = self.columns[index - 1] + strip.devices[index - 1].length / 2
+        right = self.columns[index] - strip.devices[index].length / 2
+        if region.joined:
+            return [(region.left_net, (left + right) / 2)]
+        return [(region.left_net, left + half), (region.right_net, right - half)]
+
+    def draw_regions(self, strip):
+        kind = strip.kind
+        rail_net = "VSS" if kind == "n" else "VDD"
+        count = len(self.columns)
+        self.strip_ends = getattr(self, "strip_ends", {})
+        for index, region in enumerate(strip.regions):
+            y0, y1 = self.activ_span(kind, index)
+            if 0 < index < count:
+                left = self.columns[index - 1] + self.diffusion_end(strip.devices[index - 1])
+                right = self.columns[index] - self.diffusion_end(strip.devices[index])
+                if region.joined and right > left:
+                    self.rect(layers.ACTIV, left, y0, right, y1)
+                if not region.joined and right - left < ACTIV_SPACE - 1e-9:
+                    raise PlanError(f"{kind} strip: break {index} is narrower than the Activ space")
+                gap = (self.columns[index] - self.columns[index - 1]
+                       - strip.devices[index - 1].length / 2 - strip.devices[index].length / 2)
+                needed = POLY_SPACE if region.left_net in self.bare else 2 * CONTACT_TO_GATE + CONTACT
+                if region.joined and gap < needed - 1e-9:
+                    raise PlanError(f"{kind} strip: region {index} is too narrow for its contact")
+            for net, x in self.region_contacts(kind, index):
+                if net in self.bare:
+                    continue
+                number = int((y1 - y0 - 2 * CONTACT_IN_ACTIV + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE) + 1e-9)
+                if number < 1:
+                    raise PlanError(f"{kind} strip: region {index} is too narrow for a contact")
+                span = number * CONTACT + (number - 1) * CONTACT_SPACE
+                start = (y0 + y1 - span) / 2
+                for k in range(number):
+                    bottom = start + k * (CONTACT + CONTACT_SPACE)
+                    self.rect(layers.CONT, x - CONTACT / 2, bottom, x + CONTACT / 2, bottom + CONTACT)
+                low = start - METAL1_AROUND_CONTACT
+                high = start + span + METAL1_AROUND_CONTACT
+                if net == rail_net:
+                    if kind == "n":
+                        low = self.row["rails"]["vss"]["lower_y"]
+                    else:
+                        high = self.row["rails"]["vdd"]["upper_y"]
+                self.rect(layers.METAL1, x - STRIP / 2, low, x + STRIP / 2, high, net)
+                self.strip_ends[(kind, index, net)] = (x, low, high)
+
+    # channel wiring
+    def x(self, device_name):
+        return self.columns[self.column_names[device_name]]
+
+    def contact_x(self, kind, index, net=None):
+        for contact_net, x in self.region_contacts(kind, index):
+            if net is None or contact_net == net:
+                return x
+        raise PlanError(f"{kind} region {index} has no contact on {net}")
+
+    def extend(self, kind, index, y, net=None):
+        """Runs a region's Metal1 strip into the channel as far as a wire at height y."""
+        for (strip_kind, strip_index, strip_net), (x, low, high) in self.strip_ends.items():
+            if strip_kind == kind and strip_index == index and (net is None or strip_net == net):
+                if kind == "n":
+                    self.rect(layers.METAL1, x - STRIP / 2, high - WIRE, x + STRIP / 2, y + WIRE / 2, strip_net)
+                else:
+                    self.rect(layers.METAL1, x - STRIP / 2, y - WIRE / 2, x + STRIP / 2, low + WIRE, strip_net)
+                return strip_net
+        raise PlanError(f"{kind} region {index} has no strip to extend")
+
+    def through(self, index, net):
+        """Joins the NMOS and PMOS strips of one region straight across the channel."""
+        self.extend("n", index, self.strip_ends_for("p", index, net)[1], net)
+
+    def strip_ends_for(self, kind, index, net):
+        return self.strip_ends[(kind, index, net)]
+
+    def wire(self, net, y, x0, x1):
+        self.rect(layers.METAL1, x0, y - WIRE / 2, x1, y + WIRE / 2, net)
+
+    def gate(self, device, y, dx=0.0, via=False):
+        """A poly contact on a device's gate line at height y, moved sideways by dx."""
+        gate = self.subcircuit.devices[device]
+        index = self.column_names[device]
+        x = self.columns[index]
+        if not (self.n_top(index) + POLY_CONTACT_TO_ACTIV + CONTACT / 2 <= y + 1e-9
+                and y + CONTACT / 2 + POLY_CONTACT_TO_ACTIV <= self.p_bottom(index) + 1e-9):
+            raise PlanError(f"{device}: a gate contact at y = {y} is too close to a diffusion")
+        centre = x + dx
+        pad = CONTACT / 2 + POLY_AROUND_CONTACT
+        self.rect(layers.GATPOLY, min(x - gate.length / 2, centre - pad), y - pad,
+                  max(x + gate.length / 2, centre + pad), y + pad)
+        self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
+        if via:
+            half = PAD_WITH_VIA / 2
+            self.rect(layers.METAL1, centre - half, y - half, centre + half, y + half, gate.gate)
+        else:
+            self.rect(layers.METAL1, centre - STRIP / 2, y - WIRE / 2, centre + STRIP / 2, y + WIRE / 2, gate.gate)
+        return centre
+
+    def bridge(self, first, second, y, thick=False):
+        """A poly bar joining the gate lines of two columns."""
+        height = (CONTACT + 2 * POLY_AROUND_CONTACT) if thick else self.subcircuit.devices[first].length
+        left = self.subcircuit.devices[first]
+        right = self.subcircuit.devices[second]
+        if left.gate != right.gate:
+            raise PlanError(f"{first} and {second} have different gates")
+        self.rect(layers.GATPOLY, self.x(first) - left.length / 2, y - height / 2,
+                  self.x(second) + right.length / 2, y + height / 2)
+
+    def bridge_contact(self, first, second, y):
+        """A poly contact in the middle of a thick bridge."""
+        centre = (self.x(first) + self.x(second)) / 2
+        net = self.subcircuit.devices[first].gate
+        self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
+        self.rect(layers.METAL1, centre - STRIP / 2, y - WIRE / 2, centre + STRIP / 2, y + WIRE / 2, net)
+        return centre
+
+    def metal1(self, net, x0, y0, x1, y1):
+        self.rect(layers.METAL1, x0, y0, x1, y1, net)
+
+    def metal2(self, net, y, x0, x1):
+        """A Metal2 bar with a Via1 at each end, for a net that Metal1 cannot reach."""
+        half = VIA1 / 2
+        for x in (x0, x1):
+            self.rect(layers.VIA1, x - half, y - half, x + half, y + half)
+        end = half + METAL2_AROUND_VIA
+        self.rect(layers.METAL2, min(x0, x1) - end, y - METAL2 / 2, max(x0, x1) + end, y + METAL2 / 2)
+
+    def pin(self, net, x, y):
+        if net not in self.subcircuit.ports:
+            raise PlanError(f"{net} is not a port of {self.name}")
+        self.pins.append((net, x, y))
+
+    # row frame
+    def frame(self):
+        row = self.row
+        width = self.width
+        for rail in ("vss", "vdd"):
+            self.rect(layers.METAL1, 0, row["rails"][rail]["lower_y"], width,
+                      row["rails"][rail]["upper_y"], rail.upper())
+        site = row["site"]["width"]
+        for tap, net in (("substrate", "VSS"), ("well", "VDD")):
+            low, high = row["taps"][tap]["lower_y"], row["taps"][tap]["upper_y"]
+            self.rect(layers.ACTIV, 0, low, width, high)
+            middle = (low + high) / 2
+            for k in range(round(width / site)):
+                centre = (k + 0.5) * site
+                self.rect(layers.CONT, centre - CONTACT / 2, middle - CONTACT / 2,
+                          centre + CONTACT / 2, middle + CONTACT / 2)
+        nwell = row["nwell"]
+        self.rect(layers.NWELL, -nwell["overhang_left"], nwell["lower_y"],
+                  width + nwell["overhang_right"], nwell["upper_y"])
+        for band in ("pmos", "tap"):
+            psd = row["psd"][band]
+            self.rect(layers.PSD, -psd["overhang_left"], psd["lower_y"],
+                      width + psd["overhang_right"], psd["upper_y"])
+        self.rect(layers.BOUNDARY, 0, 0, width, self.height)
+        self.pin("VSS", width / 2, 0.0)
+        self.pin("VDD", width / 2, self.height)
+
+    def finish(self):
+        metal1 = db.Region()
+        for shapes in self.nets.values():
+            for shape in shapes:
+                metal1.insert(shape)
+        metal1.merge()
+        labelled = set()
+        for net, x, y in self.pins:
+            point = db.Point(um(x), um(y))
+            pieces = [polygon for polygon in metal1.each() if polygon.inside(point)]
+            if not pieces:
+                raise PlanError(f"pin {net} at ({x}, {y}) is not on Metal1")
+            for polygon in pieces:
+                self.top.shapes(self.layout.layer(*layers.METAL1_PIN)).insert(polygon)
+            self.top.shapes(self.layout.layer(*layers.METAL1_TEXT)).insert(db.Text(net, db.Trans(point)))
+            labelled.add(net)
+        missing = set(self.subcircuit.ports) - labelled
+        if missing:
+            raise PlanError(f"ports without a pin: {', '.join(sorted(missing))}")
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def load_plan(path):
+    spec = importlib.util.spec_from_file_location("plan", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def build(cell, cells_dir="cells", row_path="tech/row.json", device_dir="build/devices", out_dir="build/gds"):
+    folder = Path(cells_dir) / cell
+    row = json.loads(Path(row_path).read_text())
+    plan = load_plan(folder / "plan.py")
+    layout = CellLayout(cell, folder / f"{cell}.spice", row, device_dir, plan.SITES)
+    layout.frame()
+    plan.draw(layout)
+    layout.finish()
+    layout.write(Path(out_dir) / f"{cell}.gds")
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m clsense.layout")
+    parser.add_argument("--row", default="tech/row.json")
+    parser.add_argument("--devices", default="build/devices")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="+")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            build(cell, row_path=args.row, device_dir=args.devices, out_dir=args.out)
+        except PlanError as error:
+            raise SystemExit(f"clsense.layout: {cell}: {error}")
+        print(f"clsense.layout: {cell} written")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
