@@ -1,0 +1,51 @@
+# clsense build
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELLS := $(notdir $(wildcard cells/cl_*))
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+BUILT_LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+GENERATOR := clsense/layout.py clsense/spice.py clsense/layers.py tech/row.json
+
+.PHONY: all install build lef unit signoff test clean
+.SECONDEXPANSION:
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: $(GDS) $(BUILT_LEF)
+
+tech/row.json: clsense/kit.py
+	$(PYTHON) -m clsense.kit --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --out $@
+
+build/devices/done: $(SCHEMATICS) clsense/devices.py clsense/spice.py
+	$(PYTHON) -m clsense.devices --out build/devices $(SCHEMATICS)
+	touch $@
+
+build/gds/%.gds: cells/%/plan.py cells/%/$$*.spice build/devices/done $(GENERATOR)
+	$(PYTHON) -m clsense.layout --out build/gds $*
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v clsense/lef.py
+	@mkdir -p build/lef
+	$(PYTHON) -m clsense.lef --gds $< --verilog cells/$*/$*.v --cell $* --out $@
+
+# Copies the rebuilt abstracts over the committed ones, after a deliberate layout change.
+lef: $(BUILT_LEF)
+	cp $(BUILT_LEF) lef/
+
+unit:
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "time unit tests: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: build
+	@start=$$(date +%s); signoff run signoff/clsense.toml; status=$$?; \
+	echo "time signoff run: $$(( $$(date +%s) - start )) s"; exit $$status
+
+test: build
+	@$(MAKE) --no-print-directory unit
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
