@@ -28,7 +28,7 @@ def test_sizes_in_every_unit():
 
 
 def test_drivers_match_their_ports():
-    for cell in ("cl_drv_1",):
+    for cell in ("cl_drv_1", "cl_drv_2"):
         subcircuit = read_subcircuit(f"cells/{cell}/{cell}.spice", cell)
         assert subcircuit.ports == ["D", "CLK", "X", "X_N", "VDD", "VSS"]
 
