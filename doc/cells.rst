@@ -1,0 +1,106 @@
+Cell datasheet
+==============
+
+Every cell is 3.78 um high on the 0.48 um CoreSite of sg13g2_stdcell, with
+Metal1 rails 0.44 um wide and its own substrate and well taps under the rails,
+so a row of clsense and kit cells needs no tap cells. The areas below are those
+of ``signoff run signoff/clsense.toml`` at commit b4d4076, and the kit pair is
+the nearest pair of kit gates. Timing, capacitance and energy come with the
+Liberty files, which are not built yet.
+
+Literal drivers
+---------------
+
+A driver makes the two rails of one input signal for a group of columns. Both
+rails are low while CLK is low, and while CLK is high exactly one of them
+follows D. D must therefore change only while CLK is low, or after SAE plus
+the hold time of the cells that the rails feed. The driver is a clock
+inverter, a data inverter and two NOR gates (X = NOR(!D, !CLK) and
+X_N = NOR(D, !CLK)). Both NOR gates switch on the falling clk_b with their data
+input already settled, so neither rail glitches at the start of evaluation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, stable while CLK is high
+   * - CLK
+     - input
+     - precharge while low, evaluate while high
+   * - X
+     - output
+     - D & CLK
+   * - X_N
+     - output
+     - !D & CLK
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+cl_drv_2 has twice the NOR devices of cl_drv_1 as two fingers each, and a
+wider clock inverter. The mapper chooses it for rails with a large fanout, at
+a threshold that the characterisation will set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Transistors
+     - Area (um2)
+     - Kit pair
+     - Pair area (um2)
+     - Ratio
+   * - cl_drv_1
+     - 9
+     - 12
+     - 16.330
+     - sg13g2_and2_1 + sg13g2_nor2b_1
+     - 18.144
+     - 0.900
+   * - cl_drv_2
+     - 12
+     - 20
+     - 21.773
+     - sg13g2_and2_2 + sg13g2_nor2b_2
+     - 23.587
+     - 0.923
+
+Device sizes (um, all at the minimum length of 0.13 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - cl_drv_1 NMOS
+     - cl_drv_1 PMOS
+     - cl_drv_2 NMOS
+     - cl_drv_2 PMOS
+   * - clock inverter
+     - 0.50
+     - 0.84
+     - 0.96
+     - 1.24
+   * - data inverter
+     - 0.50
+     - 0.84
+     - 0.50
+     - 0.84
+   * - each NOR input
+     - 0.50
+     - 0.84 (in series)
+     - 2 x 0.50
+     - 2 x 0.84 (in series)
+
+Layout notes
+------------
+
+Each output crosses the channel between the strips on Metal1 from its NMOS
+drain to its PMOS drain, so it divides the channel. Nets that must pass an
+output are taken over it on Metal2, which the LEF lists as an obstruction:
+d_b in cl_drv_1 (at y = 2.05 um), and clk_b, D and d_b in cl_drv_2 (at
+y = 1.20, 1.68 and 2.22 um). The pins are on Metal1 only.
