@@ -12,8 +12,8 @@ Literal drivers
 ---------------
 
 A driver makes the two rails of one input signal for a group of columns. Both
-rails are low while CLK is low, and while CLK is high exactly one of them
-follows D. D must therefore change only while CLK is low, or after SAE plus
+rails are low while CLK is low, and while CLK is high exactly one of them is
+high (X when D is 1, X_N when D is 0). D must therefore change only while CLK is low, or after SAE plus
 the hold time of the cells that the rails feed. The driver is a clock
 inverter, a data inverter and two NOR gates (X = NOR(!D, !CLK) and
 X_N = NOR(D, !CLK)). Both NOR gates switch on the falling clk_b with their data
