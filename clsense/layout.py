@@ -119,6 +119,7 @@ class CellLayout:
         self.shapes = {}
         self.nets = {}
         self.columns = []
+        self.strip_ends = {}
         self.pins = []
 
         self.n_bottom = max(row["taps"]["substrate"]["upper_y"] + POLY_TO_ACTIV + GATE_ENDCAP,
@@ -226,7 +227,6 @@ class CellLayout:
         kind = strip.kind
         rail_net = "VSS" if kind == "n" else "VDD"
         count = len(self.columns)
-        self.strip_ends = getattr(self, "strip_ends", {})
         for index, region in enumerate(strip.regions):
             y0, y1 = self.activ_span(kind, index)
             if 0 < index < count:
@@ -285,10 +285,7 @@ class CellLayout:
 
     def through(self, index, net):
         """Joins the NMOS and PMOS strips of one region straight across the channel."""
-        self.extend("n", index, self.strip_ends_for("p", index, net)[1], net)
-
-    def strip_ends_for(self, kind, index, net):
-        return self.strip_ends[(kind, index, net)]
+        self.extend("n", index, self.strip_ends[("p", index, net)][1], net)
 
     def wire(self, net, y, x0, x1):
         self.rect(layers.METAL1, x0, y - WIRE / 2, x1, y + WIRE / 2, net)
