@@ -550,9 +550,10 @@ def read_row_rules(gds=None, lef=None, exceptions=None):
     on a number raises KitDisagreement naming it, unless `exceptions` (KIT_EXCEPTIONS when not
     given) pins that number for the cell with the value it has.
     """
-    default_gds, default_lef = default_paths()
-    gds = gds or default_gds
-    lef = lef or default_lef
+    if not gds or not lef:
+        default_gds, default_lef = default_paths()
+        gds = gds or default_gds
+        lef = lef or default_lef
     if exceptions is None:
         exceptions = KIT_EXCEPTIONS
     require_file(gds, "GDS")
@@ -739,12 +740,11 @@ def write_row_json(rules, out):
 
 
 def main(argv=None):
-    default_gds, default_lef = default_paths()
     parser = argparse.ArgumentParser(
         prog="python -m clsense.kit",
         description="Measure the row frame of sg13g2_stdcell into JSON.")
-    parser.add_argument("--gds", default=default_gds, help="default: %(default)s")
-    parser.add_argument("--lef", default=default_lef, help="default: %(default)s")
+    parser.add_argument("--gds", help="default: the kit's GDS under $PDK_ROOT")
+    parser.add_argument("--lef", help="default: the kit's LEF under $PDK_ROOT")
     parser.add_argument("--out", default=os.path.join("tech", "row.json"),
                         help="default: %(default)s")
     arguments = parser.parse_args(argv)

@@ -16,7 +16,7 @@ needs_kit = pytest.mark.skipif(
     not (os.path.isfile(KIT_GDS) and os.path.isfile(KIT_LEF)),
     reason="sg13g2_stdcell not found under $PDK_ROOT")
 
-# ------------------------------------------------------------ a small library
+# Small library
 # Three cells drawn in the kit's style (dbu 1 nm): prBoundary, full-width
 # Metal1 rails, NWell, the two pSD bands, the substrate and well taps with
 # contacts, and one transistor-like Activ per half.
@@ -152,7 +152,7 @@ def test_missing_files_fail(tmp_path):
     assert not out.exists()
 
 
-# ------------------------------------------------------------ the kit itself
+# The kit itself
 
 @pytest.fixture(scope="module")
 def kit_rules():
