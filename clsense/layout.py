@@ -303,11 +303,7 @@ class CellLayout:
         self.rect(layers.GATPOLY, min(x - gate.length / 2, centre - pad), y - pad,
                   max(x + gate.length / 2, centre + pad), y + pad)
         self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
-        if via:
-            half = PAD_WITH_VIA / 2
-            self.rect(layers.METAL1, centre - half, y - half, centre + half, y + half, gate.gate)
-        else:
-            self.rect(layers.METAL1, centre - STRIP / 2, y - WIRE / 2, centre + STRIP / 2, y + WIRE / 2, gate.gate)
+        self.contact_pad(gate.gate, centre, y, via)
         return centre
 
     def bridge(self, first, second, y, thick=False):
@@ -320,13 +316,20 @@ class CellLayout:
         self.rect(layers.GATPOLY, self.x(first) - left.length / 2, y - height / 2,
                   self.x(second) + right.length / 2, y + height / 2)
 
-    def bridge_contact(self, first, second, y):
+    def bridge_contact(self, first, second, y, via=False):
         """A poly contact in the middle of a thick bridge."""
         centre = (self.x(first) + self.x(second)) / 2
         net = self.subcircuit.devices[first].gate
         self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
-        self.rect(layers.METAL1, centre - STRIP / 2, y - WIRE / 2, centre + STRIP / 2, y + WIRE / 2, net)
+        self.contact_pad(net, centre, y, via)
         return centre
+
+    def contact_pad(self, net, x, y, via):
+        if via:
+            half = PAD_WITH_VIA / 2
+            self.rect(layers.METAL1, x - half, y - half, x + half, y + half, net)
+        else:
+            self.rect(layers.METAL1, x - STRIP / 2, y - WIRE / 2, x + STRIP / 2, y + WIRE / 2, net)
 
     def metal1(self, net, x0, y0, x1, y1):
         self.rect(layers.METAL1, x0, y0, x1, y1, net)

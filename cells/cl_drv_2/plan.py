@@ -14,11 +14,6 @@ DATA = 1.68
 CLOCK = 1.69
 DATA_BAR = 2.22
 
-VIA_PAD = 0.31
-
-
-def via_pad(cell, net, x, y, width=VIA_PAD, height=VIA_PAD):
-    cell.metal1(net, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def draw(cell):
@@ -43,8 +38,7 @@ def draw(cell):
     bars = []
     for first, second in (("XN_XCLOCK1", "XN_XCLOCK2"), ("XN_NCLOCK1", "XN_NCLOCK2")):
         cell.bridge(first, second, CLOCK_BAR, thick=True)
-        bar = cell.bridge_contact(first, second, CLOCK_BAR)
-        via_pad(cell, "clk_b", bar, CLOCK_BAR)
+        bar = cell.bridge_contact(first, second, CLOCK_BAR, via=True)
         bars.append(bar)
     cell.metal2("clk_b", CLOCK_BAR, cell.contact_x("n", 0), bars[0])
     cell.metal2("clk_b", CLOCK_BAR, bars[0], bars[1])
@@ -57,7 +51,7 @@ def draw(cell):
     data_left = cell.gate("XN_NDATA1", DATA, dx=-0.185)
     # This pad stays at strip width to hold 0.18 um from the X_N strip, and its height gives
     # it the Metal1 area.
-    via_pad(cell, "D", data_left, DATA, width=0.26, height=0.35)
+    cell.metal1("D", data_left - 0.13, DATA - 0.175, data_left + 0.13, DATA + 0.175)
     cell.metal2("D", DATA, data_left, data)
 
     # d_b over both outputs on Metal2
