@@ -6,9 +6,16 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 BUILT_LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 GENERATOR := clsense/layout.py clsense/spice.py clsense/layers.py tech/row.json
+CHARACTERISER := clsense/characterise.py clsense/measure.py clsense/liberty.py
+CONFIG := signoff/clsense.toml signoff/clsense.limits.toml
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+TYPICAL_LIB := lib/clsense_typ_1p20V_25C.lib
+MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+BUILT_MODELS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+JOBS ?= $(shell nproc)
 PIN_ACCESS := $(PYTHON) blocks/pin_access/pin_access.py
 
-.PHONY: all install build lef pin_access pin_access_check unit signoff test clean
+.PHONY: all install build lef lib verilog pin_access pin_access_check unit signoff test clean
 .SECONDEXPANSION:
 
 all: install build
@@ -16,7 +23,7 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: $(GDS) $(BUILT_LEF)
+build: $(GDS) $(BUILT_LEF) build/lib/done $(BUILT_MODELS) build/rowtest/done
 
 tech/row.json: clsense/kit.py
 	$(PYTHON) -m clsense.kit --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --out $@
@@ -32,9 +39,34 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v clsense/lef.py
 	@mkdir -p build/lef
 	$(PYTHON) -m clsense.lef --gds $< --verilog cells/$*/$*.v --cell $* --out $@
 
+build/extracted/done: $(GDS) $(SCHEMATICS) $(CONFIG)
+	signoff extract signoff/clsense.toml
+	touch $@
+
+build/lib/done: build/extracted/done $(CHARACTERISER) $(CONFIG) $(wildcard cells/*/timing.toml) $(wildcard lef/cl_*.lef)
+	@start=$$(date +%s); $(PYTHON) -m clsense.characterise --jobs $(JOBS) --out build/lib; status=$$?; \
+	echo "time characterisation: $$(( $$(date +%s) - start )) s"; exit $$status
+	touch $@
+
+build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) clsense/verilog.py clsense/liberty.py
+	$(PYTHON) -m clsense.verilog --lib $(TYPICAL_LIB) --out build/verilog $<
+
+# The flow does not follow our views, so every change of one runs the block again from the start.
+build/rowtest/done: $(GDS) $(wildcard lef/cl_*.lef) $(TYPICAL_LIB) $(wildcard blocks/rowtest/*)
+	$(MAKE) --no-print-directory -f blocks/rowtest/Makefile clean all
+	touch $@
+
 # Copies the rebuilt abstracts over the committed ones, after a deliberate layout change.
 lef: $(BUILT_LEF)
 	cp $(BUILT_LEF) lef/
+
+# Copies the rebuilt Liberty files over the committed ones, after a deliberate change of a cell or the characteriser.
+lib: build/lib/done
+	cp $(foreach corner,$(CORNERS),build/lib/clsense_$(corner).lib) lib/
+
+# Writes the specify blocks into the committed models, from the committed typical Liberty.
+verilog: $(BUILT_MODELS)
+	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 # Rewrites the committed pin-access report, after a change of the LEF.
 pin_access:

@@ -1,0 +1,731 @@
+"""Characterises the library's cells with ngspice and writes one Liberty file per corner.
+
+Every cell is simulated on the netlist that `signoff extract` writes. For each
+cell and corner we write one deck per timing arc, which runs the whole slew and
+load grid in one ngspice process, one deck for the pin capacitances, one for the
+leakage states and one for each input whose toggling moves no output. The decks
+run in a pool of single-threaded ngspice processes, each in its own folder, and
+write their waveforms with wrdata. Delays, slews, charges and energies are
+measured here from those waveforms (clsense.measure).
+"""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from clsense import liberty
+from clsense.measure import MeasureError, delay, integral, read_wrdata, settled, transition, value_at
+
+# five of the kit's seven slew index points, in ns
+SLEWS = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]
+SLEW_SHARE = 0.6            # the 20 to 80 % part of a straight ramp
+CAPACITANCE_SLEW = SLEWS[1]
+SUPPLIES = ("VDD", "VSS")
+LEAD = 0.1                  # ns before the first edge and after the last window
+SETTLE_TOLERANCE = 0.02     # share of the supply
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
+
+# Each edge gets 1 ns plus 40 ns for every pF of load before the next one starts, which
+# is about five output time constants of cl_drv_1 at the slow corner. An output that has
+# not settled by then fails the table rather than leave a short delay in it.
+SETTLE_BASE = 1.0
+SETTLE_PER_PF = 40.0
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    libs: list = field(default_factory=list)
+
+
+@dataclass
+class CellView:
+    name: str
+    inputs: list
+    outputs: dict
+    loads: list
+    area: float
+    netlist: Path
+    ports: list
+
+
+@dataclass
+class Arc:
+    pin: str
+    output: str
+    positive: bool
+    side: dict
+
+    @property
+    def when(self):
+        return " & ".join(name if level else f"!{name}" for name, level in self.side.items())
+
+    @property
+    def label(self):
+        return f"{self.pin}-{self.output}"
+
+
+@dataclass
+class Job:
+    kind: str
+    cell: CellView
+    corner: Corner
+    folder: Path
+    arc: Arc = None
+    pin: str = None
+    side: dict = None
+    transients: int = 0
+    seconds: float = 0.0
+    result: dict = None
+
+
+# Configuration
+
+def read_configuration(path):
+    """Corners and cells of a signoff configuration, with its included files."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no configuration")
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    merged = {"corner": [], "library": data.get("library", {})}
+    include = data.get("include")
+    for included in ([include] if isinstance(include, str) else include or []):
+        with open(included, "rb") as stream:
+            merged["corner"] += tomllib.load(stream).get("corner", [])
+    merged["corner"] += data.get("corner", [])
+
+    # a corner's entries may be split over the locked file and ours
+    corners = {}
+    for entry in merged["corner"]:
+        name = entry["name"]
+        corner = corners.setdefault(name, {})
+        for key, value in entry.items():
+            if key in corner and corner[key] != value:
+                raise CharacterisationError(f"{path}: corner {name} gives {key} twice")
+            corner[key] = value
+    result = []
+    for name, entry in corners.items():
+        missing = [key for key in ("process", "vdd", "temp", "lib") if key not in entry]
+        if missing:
+            raise CharacterisationError(f"{path}: corner {name} has no {', '.join(missing)}")
+        result.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                             list(entry.get("lib", []))))
+    cells = merged["library"].get("cells")
+    if not cells:
+        raise CharacterisationError(f"{path}: no [library] cells")
+    return result, list(cells)
+
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([!&|^()]))")
+
+
+def function_names(function):
+    names = []
+    position = 0
+    text = function.strip()
+    while position < len(text):
+        match = FUNCTION_TOKEN.match(text, position)
+        if match is None or match.end() == position:
+            raise CharacterisationError(f"unreadable function {function!r}")
+        if match.group(1) and match.group(1) not in names:
+            names.append(match.group(1))
+        position = match.end()
+    return names
+
+
+def evaluate(function, levels):
+    """Value of a Liberty function for pin levels of 0 and 1.
+
+    Precedence runs from ! through ^ and & to |, as in the kit's files.
+    """
+    words = [match.group().strip() for match in FUNCTION_TOKEN.finditer(function)]
+    if "".join(words) != "".join(function.split()):
+        raise CharacterisationError(f"unreadable function {function!r}")
+    position = 0
+
+    def take():
+        nonlocal position
+        if position >= len(words):
+            raise CharacterisationError(f"function {function!r} ends early")
+        position += 1
+        return words[position - 1]
+
+    def peek():
+        return words[position] if position < len(words) else None
+
+    def operand():
+        word = take()
+        if word == "!":
+            return 1 - operand()
+        if word == "(":
+            value = either()
+            if take() != ")":
+                raise CharacterisationError(f"function {function!r} lacks a )")
+            return value
+        if word not in levels:
+            raise CharacterisationError(f"function {function!r} names {word!r}, which has no level")
+        return int(bool(levels[word]))
+
+    def chain(inner, operator, combine):
+        def parse():
+            value = inner()
+            while peek() == operator:
+                take()
+                value = combine(value, inner())
+            return value
+        return parse
+
+    exclusive = chain(operand, "^", lambda a, b: a ^ b)
+    both = chain(exclusive, "&", lambda a, b: a & b)
+    either = chain(both, "|", lambda a, b: a | b)
+    value = either()
+    if position != len(words):
+        raise CharacterisationError(f"function {function!r} has text after its end")
+    return value
+
+
+def read_ports(netlist, name):
+    if not netlist.is_file():
+        raise CharacterisationError(f"{netlist}: no extracted netlist; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacterisationError(f"{netlist}: no .subckt {name}")
+
+
+def lef_area(path, name):
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no LEF")
+    match = re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text())
+    if match is None:
+        raise CharacterisationError(f"{path}: no SIZE in the LEF of {name}")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def read_cell(name, cells_dir, netlist_dir, lef_dir):
+    timing_path = Path(cells_dir) / name / "timing.toml"
+    if not timing_path.is_file():
+        raise CharacterisationError(f"{timing_path}: no timing view")
+    with open(timing_path, "rb") as stream:
+        timing = tomllib.load(stream)
+    netlist = Path(netlist_dir) / f"{name}.spice"
+    ports = read_ports(netlist, name)
+    outputs = dict(timing.get("outputs", {}))
+    loads = [float(load) for load in timing.get("loads", [])]
+    if not outputs or len(loads) != 5 or loads != sorted(loads):
+        raise CharacterisationError(f"{timing_path}: needs [outputs] and five rising loads")
+    inputs = [port for port in ports if port not in outputs and port not in SUPPLIES]
+    for output, function in outputs.items():
+        if output not in ports:
+            raise CharacterisationError(f"{timing_path}: output {output} is no port of {netlist}")
+        strangers = [pin for pin in function_names(function) if pin not in inputs]
+        if strangers:
+            raise CharacterisationError(f"{timing_path}: {output} depends on {', '.join(strangers)}, no input")
+    area = lef_area(Path(lef_dir) / f"{name}.lef", name)
+    return CellView(name, inputs, outputs, loads, area, netlist.resolve(), ports)
+
+
+def states(pins):
+    for levels in itertools.product((0, 1), repeat=len(pins)):
+        yield dict(zip(pins, levels))
+
+
+def arcs(cell):
+    """Every input-to-output arc, with each side state that lets the input move the output."""
+    found = []
+    for output, function in cell.outputs.items():
+        for pin in cell.inputs:
+            others = [other for other in cell.inputs if other != pin]
+            for side in states(others):
+                low = evaluate(function, {**side, pin: 0})
+                high = evaluate(function, {**side, pin: 1})
+                if low != high:
+                    found.append(Arc(pin, output, high == 1, side))
+    return found
+
+
+def quiet_states(cell, pin):
+    """Side states in which toggling pin moves no output."""
+    others = [other for other in cell.inputs if other != pin]
+    return [side for side in states(others)
+            if all(evaluate(function, {**side, pin: 0}) == evaluate(function, {**side, pin: 1})
+                   for function in cell.outputs.values())]
+
+
+# Decks
+
+def node(port):
+    return port.lower()
+
+
+def pulse(start, ramp_time, width, rising, vdd):
+    """Up and back down (or down and back up) with the given ramp, as PWL points in ns."""
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(0.0, low), (start, low), (start + ramp_time, high),
+            (start + width, high), (start + width + ramp_time, low)]
+
+
+def pwl_text(points):
+    return " ".join(f"{moment * 1e-9:.6g} {level:.6g}" for moment, level in points)
+
+
+def deck_head(cell, corner, title, pdk_root, source="pwl(0 0 1e-9 0)"):
+    lines = [f"* {title}",
+             f".lib {pdk_root}/ihp-sg13g2/{MODELS} mos_{corner.process}",
+             f".temp {corner.temp:g}",
+             f'.include "{cell.netlist}"',
+             f"xcell {' '.join(node(port) for port in cell.ports)} {cell.name}",
+             f"vvdd vdd 0 {corner.vdd:g}",
+             "vvss vss 0 0"]
+    for pin in cell.inputs:
+        lines.append(f"v{node(pin)} {node(pin)} 0 {source}")
+    for output in cell.outputs:
+        lines.append(f"cload_{node(output)} {node(output)} 0 1f")
+    lines.append(OPTIONS)
+    return lines
+
+
+def control(lines, body):
+    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                    *body, "quit", ".endc", ".end", ""]
+
+
+def settle_time(load):
+    return SETTLE_BASE + SETTLE_PER_PF * load
+
+
+def edge_plan(slew, load):
+    """Ramp time, edge start and window length of a two-edge transient, in ns."""
+    ramp_time = slew / SLEW_SHARE
+    window = ramp_time + settle_time(load)
+    return ramp_time, LEAD, window
+
+
+def transient_lines(sources, loads, stop, step, wave_file, vectors):
+    lines = []
+    for name, points in sources.items():
+        lines.append(f"alter @v{node(name)}[pwl] = [ {pwl_text(points)} ]")
+    for name, load in loads.items():
+        lines.append(f"alter cload_{node(name)} = {load * 1e-12:.6g}")
+    lines += [f"tran {step * 1e-9:.6g} {stop * 1e-9:.6g} 0 {step * 1e-9:.6g}",
+              f"wrdata {wave_file} {' '.join(vectors)}",
+              "destroy all"]
+    return lines
+
+
+def fixed(points):
+    # a constant PWL needs two distinct times
+    return [(0.0, points[0][1]), (1.0, points[0][1])]
+
+
+def step_for(ramp_time):
+    return max(0.001, min(0.01, ramp_time / 20))
+
+
+def table_deck(job, pdk_root):
+    cell, corner, arc = job.cell, job.corner, job.arc
+    body = []
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(cell.loads):
+            ramp_time, start, window = edge_plan(slew, load)
+            sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in arc.side.items()}
+            sources[arc.pin] = pulse(start, ramp_time, window, arc.positive, corner.vdd)
+            loads = {output: load for output in cell.outputs}
+            vectors = [f"v({node(arc.pin)})", *(f"v({node(output)})" for output in cell.outputs), "i(vvdd)"]
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+                                    f"point_{i}_{j}.txt", vectors)
+            job.transients += 1
+    title = f"{cell.name} {arc.label} when {arc.when or 'always'} at {corner.name}"
+    return control(deck_head(cell, corner, title, pdk_root), body)
+
+
+def capacitance_deck(job, pdk_root):
+    cell, corner = job.cell, job.corner
+    body = []
+    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0])
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for k, side in enumerate(states(others)):
+            sources = {other: fixed([(0.0, corner.vdd * level)]) for other, level in side.items()}
+            sources[pin] = pulse(start, ramp_time, window, True, corner.vdd)
+            loads = {output: cell.loads[0] for output in cell.outputs}
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+                                    f"pin_{pin}_{k}.txt", [f"v({node(pin)})", f"i(v{node(pin)})"])
+            job.transients += 1
+    return control(deck_head(cell, corner, f"{cell.name} pin capacitance at {corner.name}", pdk_root), body)
+
+
+def leakage_deck(job, pdk_root):
+    cell, corner = job.cell, job.corner
+    body = []
+    for k, levels in enumerate(states(cell.inputs)):
+        for pin in cell.inputs:
+            body.append(f"alter v{node(pin)} dc = {corner.vdd * levels[pin]:g}")
+        # every source counts, so that the gate leakage of a high input is included
+        drawn = " + ".join([f"{corner.vdd:g} * i(vvdd)"]
+                           + [f"{corner.vdd * levels[pin]:g} * i(v{node(pin)})" for pin in cell.inputs])
+        body += ["op", f"let supply = {drawn}", f'echo "leakage {k} $&supply"', "destroy all"]
+    title = f"{cell.name} leakage at {corner.name}"
+    return control(deck_head(cell, corner, title, pdk_root, source="dc 0"), body)
+
+
+def quiet_deck(job, pdk_root):
+    cell, corner = job.cell, job.corner
+    body = []
+    for i, slew in enumerate(SLEWS):
+        ramp_time, start, window = edge_plan(slew, cell.loads[0])
+        sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in job.side.items()}
+        sources[job.pin] = pulse(start, ramp_time, window, True, corner.vdd)
+        loads = {output: cell.loads[0] for output in cell.outputs}
+        body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+                                f"quiet_{i}.txt", [f"v({node(job.pin)})", "i(vvdd)"])
+        job.transients += 1
+    title = f"{cell.name} {job.pin} moving no output at {corner.name}"
+    return control(deck_head(cell, corner, title, pdk_root), body)
+
+
+DECKS = {"table": table_deck, "capacitance": capacitance_deck, "leakage": leakage_deck, "quiet": quiet_deck}
+
+
+# Measurements
+
+def edge_energy(wave, vdd, begin, end):
+    """Energy drawn from VDD between begin and end, less the leakage at begin, in pJ."""
+    times = wave.time
+    power = [-vdd * current for current in wave["i(vvdd)"]]
+    leakage = value_at(times, power, begin)
+    return (integral(times, power, begin, end) - leakage * (end - begin)) * 1e12
+
+
+def measure_table(job):
+    cell, corner, arc = job.cell, job.corner, job.arc
+    vdd = corner.vdd
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+    result = {name: [[None] * len(cell.loads) for _ in SLEWS] for name in names}
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(cell.loads):
+            wave = read_wrdata(job.folder / f"point_{i}_{j}.txt")
+            ramp_time, start, window = edge_plan(slew, load)
+            times = wave.time
+            stimulus, response = wave[f"v({node(arc.pin)})"], wave[f"v({node(arc.output)})"]
+            begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
+            settled(times, response, 0.0, SETTLE_TOLERANCE * vdd, begin)
+            settled(times, response, vdd, SETTLE_TOLERANCE * vdd, middle)
+            settled(times, response, 0.0, SETTLE_TOLERANCE * vdd, end)
+            result["cell_rise"][i][j] = delay(times, stimulus, response, vdd, arc.positive, True, begin) * 1e9
+            result["rise_transition"][i][j] = transition(times, response, vdd, True, begin) * 1e9
+            result["cell_fall"][i][j] = delay(times, stimulus, response, vdd, not arc.positive, False,
+                                              middle) * 1e9
+            result["fall_transition"][i][j] = transition(times, response, vdd, False, middle) * 1e9
+            result["rise_power"][i][j] = shared_energy(wave, cell, vdd, load, begin, middle)
+            result["fall_power"][i][j] = shared_energy(wave, cell, vdd, load, middle, end)
+    return result
+
+
+def shared_energy(wave, cell, vdd, load, begin, end):
+    """Internal energy of one edge for each output that it switches, in pJ.
+
+    Every output that rises charges its load from VDD, and that charge is the
+    net's switching power, not the cell's. Where one input edge switches two
+    outputs (D of a driver while CLK is high), each of the two arcs takes half of
+    the rest, so that a power tool summing both arcs counts it once.
+    """
+    energy = edge_energy(wave, vdd, begin, end)
+    switched = 0
+    for output in cell.outputs:
+        values = wave[f"v({node(output)})"]
+        before, after = value_at(wave.time, values, begin), value_at(wave.time, values, end)
+        if abs(after - before) > vdd / 2:
+            switched += 1
+            if after > before:
+                energy -= load * vdd * vdd
+    if switched == 0:
+        raise MeasureError(f"no output switches between {begin:.4g} and {end:.4g} s")
+    return energy / switched
+
+
+def measure_capacitance(job):
+    cell, corner = job.cell, job.corner
+    vdd = corner.vdd
+    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0])
+    begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
+    result = {}
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        rises, falls = [], []
+        for k, _ in enumerate(states(others)):
+            wave = read_wrdata(job.folder / f"pin_{pin}_{k}.txt")
+            current = wave[f"i(v{node(pin)})"]
+            settled(wave.time, wave[f"v({node(pin)})"], vdd, SETTLE_TOLERANCE * vdd, middle)
+
+            # the source's current flows into its positive node, so charge delivered to the pin is negative
+            rises.append(-integral(wave.time, current, begin, middle) / vdd * 1e12)
+            falls.append(integral(wave.time, current, middle, end) / vdd * 1e12)
+        if min(rises + falls) <= 0:
+            raise CharacterisationError(f"{cell.name} {pin} at {corner.name}: a charge of zero or less")
+        result[pin] = {"rise": rises, "fall": falls}
+    return result
+
+
+LEAKAGE_LINE = re.compile(r"^leakage (\d+) (\S+)\s*$")
+
+
+def measure_leakage(job, log_text):
+    found = {}
+    for line in log_text.splitlines():
+        match = LEAKAGE_LINE.match(line.strip())
+        if match:
+            try:
+                found[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise CharacterisationError(f"{job.folder}: unreadable leakage line {line!r}") from None
+    expected = list(states(job.cell.inputs))
+    if sorted(found) != list(range(len(expected))):
+        raise CharacterisationError(f"{job.folder}: {len(found)} leakage states of {len(expected)} in the log")
+
+    # pW drawn from the supply and the inputs
+    return [(levels, -found[k] * 1e12) for k, levels in enumerate(expected)]
+
+
+def measure_quiet(job):
+    vdd = job.corner.vdd
+    rises, falls = [], []
+    for i, slew in enumerate(SLEWS):
+        wave = read_wrdata(job.folder / f"quiet_{i}.txt")
+        ramp_time, start, window = edge_plan(slew, job.cell.loads[0])
+        begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
+        rises.append(edge_energy(wave, vdd, begin, middle))
+        falls.append(edge_energy(wave, vdd, middle, end))
+    return {"rise_power": rises, "fall_power": falls}
+
+
+# Running
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.I)
+
+
+def spiceinit_lines(pdk_root):
+    osdi = sorted(Path(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise CharacterisationError(f"{pdk_root}: no OSDI models of ihp-sg13g2")
+    return ["set num_threads=1", *(f"osdi '{path}'" for path in osdi), ""]
+
+
+def run_job(job, pdk_root, ngspice="ngspice"):
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text("\n".join(spiceinit_lines(pdk_root)))
+    for stale in job.folder.glob("*.txt"):
+        stale.unlink()
+    deck = job.folder / "deck.sp"
+    deck.write_text("\n".join(DECKS[job.kind](job, pdk_root)))
+    start = time.monotonic()
+    completed = subprocess.run([ngspice, "-b", deck.name], cwd=job.folder, capture_output=True, text=True)
+    job.seconds = time.monotonic() - start
+    log_text = completed.stdout + completed.stderr
+    (job.folder / "ngspice.log").write_text(log_text)
+    errors = [line for line in log_text.splitlines() if ERROR_LINE.match(line)]
+    if completed.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit status {completed.returncode}"
+        raise CharacterisationError(f"{job.folder}: ngspice failed: {reason}")
+    try:
+        if job.kind == "table":
+            job.result = measure_table(job)
+        elif job.kind == "capacitance":
+            job.result = measure_capacitance(job)
+        elif job.kind == "leakage":
+            job.result = measure_leakage(job, log_text)
+        else:
+            job.result = measure_quiet(job)
+    except MeasureError as error:
+        raise CharacterisationError(f"{job.folder}: {error}") from None
+    return job
+
+
+def plan_jobs(cells, corners, work):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            base = Path(work) / corner.name / cell.name
+            for arc in arcs(cell):
+                folder = base / f"{arc.pin}_{arc.output}_{''.join(str(v) for v in arc.side.values())}"
+                jobs.append(Job("table", cell, corner, folder, arc=arc))
+            jobs.append(Job("capacitance", cell, corner, base / "capacitance"))
+            jobs.append(Job("leakage", cell, corner, base / "leakage"))
+            for pin in cell.inputs:
+                for side in quiet_states(cell, pin):
+                    folder = base / f"{pin}_quiet_{''.join(str(v) for v in side.values())}"
+                    jobs.append(Job("quiet", cell, corner, folder, pin=pin, side=side))
+    return jobs
+
+
+def run_jobs(jobs, workers, pdk_root):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_job, job, pdk_root) for job in jobs]
+        failures = []
+        for future in futures:
+            try:
+                future.result()
+            except CharacterisationError as error:
+                failures.append(str(error))
+    if failures:
+        raise CharacterisationError("\n".join(failures))
+
+
+# Liberty
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def capacitance_summary(rises, falls):
+    """Liberty's capacitance figures of one pin from the charge of each side state, in pF."""
+    return {"capacitance": mean(rises + falls),
+            "rise_capacitance": mean(rises), "fall_capacitance": mean(falls),
+            "rise_capacitance_range": (min(rises), max(rises)),
+            "fall_capacitance_range": (min(falls), max(falls))}
+
+
+def when_text(levels):
+    return "&".join(name if level else f"!{name}" for name, level in levels.items())
+
+
+def sdf_text(levels):
+    return " && ".join(f"{name} == 1'b{level}" for name, level in levels.items())
+
+
+def cell_lines(cell, corner, jobs):
+    tables = [job for job in jobs if job.kind == "table"]
+    capacitance = next(job for job in jobs if job.kind == "capacitance").result
+    leakage = next(job for job in jobs if job.kind == "leakage").result
+    quiet = [job for job in jobs if job.kind == "quiet"]
+
+    lines = [f"  cell ({cell.name}) {{", f"    area : {liberty.number(cell.area)};",
+             f"    cell_leakage_power : {liberty.number(mean([power for _, power in leakage]))};"]
+    for levels, power in leakage:
+        lines += ["    leakage_power () {", f"      value : {liberty.number(power)};",
+                  f'      when : "{when_text(levels)}";', "    }"]
+
+    for output, function in cell.outputs.items():
+        lines += [f"    pin ({output}) {{", '      direction : "output";',
+                  f'      function : "{function.replace(" ", "")}";',
+                  f"      min_capacitance : {liberty.number(cell.loads[0])};",
+                  f"      max_capacitance : {liberty.number(cell.loads[-1])};"]
+        for job in [job for job in tables if job.arc.output == output]:
+            arc = job.arc
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";']
+            if arc.side:
+                lines += [f'        sdf_cond : "{sdf_text(arc.side)}";', f'        when : "{when_text(arc.side)}";']
+            lines += [f"        timing_sense : {'positive_unate' if arc.positive else 'negative_unate'};",
+                      "        timing_type : combinational;"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += liberty.table_lines(name, "delay_template_5x5", SLEWS, job.result[name], cell.loads)
+            lines.append("      }")
+        for job in [job for job in tables if job.arc.output == output]:
+            arc = job.arc
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if arc.side:
+                lines.append(f'        when : "{when_text(arc.side)}";')
+            for name in ("rise_power", "fall_power"):
+                lines += liberty.table_lines(name, "power_template_5x5", SLEWS, job.result[name], cell.loads)
+            lines.append("      }")
+        lines.append("    }")
+
+    for pin in cell.inputs:
+        summary = capacitance_summary(capacitance[pin]["rise"], capacitance[pin]["fall"])
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      max_transition : {liberty.number(SLEWS[-1])};"]
+        lines += [f"      {name} : {liberty.number(summary[name])};"
+                  for name in ("capacitance", "rise_capacitance", "fall_capacitance")]
+        lines += [f"      {name} ({liberty.number(summary[name][0])}, {liberty.number(summary[name][1])});"
+                  for name in ("rise_capacitance_range", "fall_capacitance_range")]
+        for job in [job for job in quiet if job.pin == pin]:
+            lines += ["      internal_power () {"]
+            if job.side:
+                lines.append(f'        when : "{when_text(job.side)}";')
+            for name in ("rise_power", "fall_power"):
+                lines += liberty.table_lines(name, "passive_power_template_5", SLEWS, job.result[name])
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library_text(corner, cells, jobs, source):
+    name = f"clsense_{corner.name}"
+    lines = [f"/* Generated by python -m clsense.characterise from {source}; do not edit. */", ""]
+    lines += liberty.header_lines(name, corner, SLEWS, cells[0].loads)
+    for cell in cells:
+        lines += cell_lines(cell, corner, [job for job in jobs if job.cell is cell and job.corner is corner])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Characterise the library's cells into Liberty files.")
+    parser.add_argument("--config", default="signoff/clsense.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--lef-dir", default="lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice processes at once (default: the number of cores)")
+    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    try:
+        if not pdk_root:
+            raise CharacterisationError("PDK_ROOT is not set")
+        corners, names = read_configuration(arguments.config)
+        if arguments.corner:
+            unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
+            if unknown:
+                raise CharacterisationError(f"unknown corner {', '.join(unknown)}")
+            corners = [corner for corner in corners if corner.name in arguments.corner]
+        cells = [read_cell(name, arguments.cells_dir, arguments.netlists, arguments.lef_dir) for name in names]
+        jobs = plan_jobs(cells, corners, arguments.work)
+        workers = max(1, min(arguments.jobs, len(jobs)))
+        start = time.monotonic()
+        run_jobs(jobs, workers, pdk_root)
+        elapsed = time.monotonic() - start
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            text = library_text(corner, cells, jobs, arguments.config)
+            (Path(arguments.out) / Path(corner.libs[0]).name).write_text(text)
+    except (CharacterisationError, liberty.LibertyError, tomllib.TOMLDecodeError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        timed = [job for job in jobs if job.corner is corner and job.transients]
+        count = sum(job.transients for job in timed)
+        print(f"{corner.name}: {count} transients, {sum(job.seconds for job in timed) / count:.2f} s each")
+    transients = sum(job.transients for job in jobs)
+    print(f"characterised {len(cells)} cells at {len(corners)} corners: {transients} transients "
+          f"in {len(jobs)} ngspice runs, {elapsed:.0f} s on {workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,340 @@
+"""Tests of clsense.characterise, and of its figures against a second simulation."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from clsense import characterise, liberty
+from clsense.characterise import (Arc, CellView, CharacterisationError, Corner, Job, arcs,
+                                  capacitance_summary, evaluate, measure_leakage, quiet_states,
+                                  read_cell, read_configuration, run_job, shared_energy)
+from clsense.measure import MeasureError, Waveforms
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def driver_view(netlist=Path("absent.spice")):
+    return CellView("t_drv", ["D", "CLK"], {"X": "D & CLK", "X_N": "!D & CLK"},
+                    [0.001, 0.01, 0.05, 0.1, 0.3], 16.33, netlist, ["D", "CLK", "X", "X_N", "VDD", "VSS"])
+
+
+# Functions and arcs
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("!D & CLK", {"D": 0, "CLK": 1}, 1),
+    ("!D & CLK", {"D": 1, "CLK": 1}, 0),
+    ("!(D & CLK)", {"D": 1, "CLK": 0}, 1),
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, 0),
+    ("A | B & C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A ^ B & C", {"A": 1, "B": 1, "C": 0}, 0),
+    ("!A ^ B", {"A": 0, "B": 1}, 0),
+])
+def test_function_precedence(function, levels, value):
+    assert evaluate(function, levels) == value
+
+
+@pytest.mark.parametrize("function", ["D &", "D && CLK", "(D & CLK", "D CLK", "D + CLK", "E & CLK"])
+def test_garbled_function_fails(function):
+    with pytest.raises(CharacterisationError):
+        evaluate(function, {"D": 1, "CLK": 1})
+
+
+def test_driver_arcs_and_senses():
+    found = {(arc.pin, arc.output): arc for arc in arcs(driver_view())}
+    assert sorted(found) == [("CLK", "X"), ("CLK", "X_N"), ("D", "X"), ("D", "X_N")]
+    assert found["D", "X_N"].positive is False
+    assert found["D", "X"].positive is True
+    assert found["CLK", "X"].when == "D"
+    assert found["CLK", "X_N"].when == "!D"
+    assert found["D", "X_N"].when == "CLK"
+
+
+def test_xor_arc_has_both_side_states():
+    view = CellView("t_xor", ["A", "B"], {"Y": "A ^ B"}, [0.001] * 5, 1.0, Path("x"), ["A", "B", "Y"])
+    from_a = [arc for arc in arcs(view) if arc.pin == "A"]
+    assert [(arc.when, arc.positive) for arc in from_a] == [("!B", True), ("B", False)]
+
+
+def test_quiet_states_of_the_driver():
+    view = driver_view()
+    assert quiet_states(view, "D") == [{"CLK": 0}]
+    assert quiet_states(view, "CLK") == []
+
+
+# Configuration
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_corner_entries_merge_over_the_included_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "locked.toml", '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    write(tmp_path / "own.toml", 'include = "locked.toml"\n[library]\ncells = ["c"]\n'
+          '[[corner]]\nname = "typ"\nlib = ["lib/typ.lib"]\n'
+          '[[corner]]\nname = "fast"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nlib = ["lib/fast.lib"]\n')
+    corners, cells = read_configuration("own.toml")
+    assert cells == ["c"]
+    assert [(c.name, c.process, c.vdd, c.temp, c.libs) for c in corners] == [
+        ("typ", "tt", 1.2, 25.0, ["lib/typ.lib"]), ("fast", "ff", 1.32, -40.0, ["lib/fast.lib"])]
+
+
+def test_corner_without_liberty_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "own.toml", '[library]\ncells = ["c"]\n[[corner]]\nname = "typ"\nprocess = "tt"\n'
+          'vdd = 1.2\ntemp = 25\n')
+    with pytest.raises(CharacterisationError):
+        read_configuration("own.toml")
+
+
+def test_conflicting_corner_entries_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "locked.toml", '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    write(tmp_path / "own.toml", 'include = "locked.toml"\n[library]\ncells = ["c"]\n'
+          '[[corner]]\nname = "typ"\nvdd = 1.1\n')
+    with pytest.raises(CharacterisationError):
+        read_configuration("own.toml")
+
+
+def test_corner_without_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "own.toml", '[library]\ncells = ["c"]\n[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n'
+          'lib = ["lib/typ.lib"]\n')
+    with pytest.raises(CharacterisationError):
+        read_configuration("own.toml")
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(CharacterisationError):
+        read_configuration(tmp_path / "absent.toml")
+
+
+# Cell views
+
+def cell_folder(tmp_path, timing, netlist=True, lef=True):
+    (tmp_path / "cells" / "t_drv").mkdir(parents=True)
+    (tmp_path / "cells" / "t_drv" / "timing.toml").write_text(timing)
+    (tmp_path / "extracted").mkdir()
+    if netlist:
+        (tmp_path / "extracted" / "t_drv.spice").write_text(
+            ".subckt t_drv D CLK X X_N VDD VSS\n.ends t_drv\n")
+    (tmp_path / "lef").mkdir()
+    if lef:
+        (tmp_path / "lef" / "t_drv.lef").write_text("MACRO t_drv\n  SIZE 4.32 BY 3.78 ;\nEND t_drv\n")
+    return [tmp_path / "cells", tmp_path / "extracted", tmp_path / "lef"]
+
+
+TIMING = 'loads = [0.001, 0.01, 0.05, 0.1, 0.3]\n[outputs]\nX = "D & CLK"\nX_N = "!D & CLK"\n'
+
+
+def test_cell_view_from_its_files(tmp_path):
+    view = read_cell("t_drv", *cell_folder(tmp_path, TIMING))
+    assert view.inputs == ["D", "CLK"]
+    assert view.area == pytest.approx(16.3296)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="no extracted netlist"):
+        read_cell("t_drv", *cell_folder(tmp_path, TIMING, netlist=False))
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(CharacterisationError):
+        read_cell("t_drv", *cell_folder(tmp_path, TIMING, lef=False))
+
+
+@pytest.mark.parametrize("timing", [
+    'loads = [0.001, 0.01, 0.05, 0.1]\n[outputs]\nX = "D & CLK"\n',
+    'loads = [0.01, 0.001, 0.05, 0.1, 0.3]\n[outputs]\nX = "D & CLK"\n',
+    'loads = [0.001, 0.01, 0.05, 0.1, 0.3]\n[outputs]\nX = "D & EN"\n',
+    'loads = [0.001, 0.01, 0.05, 0.1, 0.3]\n[outputs]\nY = "D & CLK"\n',
+    'loads = [0.001, 0.01, 0.05, 0.1, 0.3]\n',
+])
+def test_bad_timing_view_fails(tmp_path, timing):
+    with pytest.raises(CharacterisationError):
+        read_cell("t_drv", *cell_folder(tmp_path, timing))
+
+
+# Picks and parsing of results
+
+def test_capacitance_range_in_both_orders():
+    for rises, falls in (([1.0, 3.0], [2.0, 4.0]), ([3.0, 1.0], [4.0, 2.0])):
+        summary = capacitance_summary(rises, falls)
+        assert summary["rise_capacitance_range"] == (1.0, 3.0)
+        assert summary["fall_capacitance_range"] == (2.0, 4.0)
+        assert summary["capacitance"] == pytest.approx(2.5)
+
+
+def edge(x, x_n):
+    """One nanosecond edge whose supply current ramps from none to 2 mA, 1.2 pJ at 1.2 V."""
+    return Waveforms(["time", "v(x)", "v(x_n)", "i(vvdd)"], [[0.0, 1e-9], x, x_n, [0.0, -2e-3]], "edge")
+
+
+def test_energy_of_one_rising_output_less_its_load():
+    assert shared_energy(edge([0.0, 1.2], [0.0, 0.0]), driver_view(), 1.2, 0.1, 0.0, 1e-9) == \
+        pytest.approx(1.2 - 0.1 * 1.44)
+
+
+def test_energy_of_two_switching_outputs_is_shared():
+    for x, x_n in (([0.0, 1.2], [1.2, 0.0]), ([1.2, 0.0], [0.0, 1.2])):
+        assert shared_energy(edge(x, x_n), driver_view(), 1.2, 0.1, 0.0, 1e-9) == \
+            pytest.approx((1.2 - 0.1 * 1.44) / 2)
+
+
+def test_energy_of_a_falling_output_keeps_the_whole_edge():
+    assert shared_energy(edge([1.2, 0.0], [0.0, 0.0]), driver_view(), 1.2, 0.1, 0.0, 1e-9) == \
+        pytest.approx(1.2)
+
+
+def test_energy_with_no_switching_output_fails():
+    with pytest.raises(MeasureError):
+        shared_energy(edge([0.0, 0.4], [0.0, 0.0]), driver_view(), 1.2, 0.1, 0.0, 1e-9)
+
+
+def leakage_job():
+    return Job("leakage", driver_view(), TYPICAL, Path("leakage"))
+
+
+def test_leakage_of_every_state():
+    log = "\n".join(f"leakage {k} -{k + 1}e-10" for k in range(4))
+    found = measure_leakage(leakage_job(), log)
+    assert [power for _, power in found] == pytest.approx([100.0, 200.0, 300.0, 400.0])
+    assert found[3][0] == {"D": 1, "CLK": 1}
+
+
+@pytest.mark.parametrize("log", [
+    "leakage 0 -1e-10\nleakage 1 -1e-10\nleakage 2 -1e-10\n",
+    "leakage 0 -1e-10\nleakage 1 -1e-10\nleakage 2 -1e-10\nleakage 3 garbled\n",
+    "",
+])
+def test_missing_or_garbled_leakage_fails(log):
+    with pytest.raises(CharacterisationError):
+        measure_leakage(leakage_job(), log)
+
+
+# Runs with a stand-in for ngspice
+
+def fake_kit(tmp_path):
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    (osdi / "psp103.osdi").write_text("")
+    return str(tmp_path / "pdk")
+
+
+def fake_ngspice(tmp_path, body):
+    path = tmp_path / "ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+@pytest.mark.parametrize("body", [
+    'echo "Error: unknown subckt"',
+    "exit 1",
+    'echo "leakage 0 garbled"',
+    "true",
+])
+def test_failed_or_garbled_ngspice_run_fails(tmp_path, body):
+    job = Job("leakage", driver_view(), TYPICAL, tmp_path / "run")
+    with pytest.raises(CharacterisationError):
+        run_job(job, fake_kit(tmp_path), ngspice=fake_ngspice(tmp_path, body))
+
+
+def test_table_run_without_waveforms_fails(tmp_path):
+    arc = Arc("D", "X", True, {"CLK": 1})
+    job = Job("table", driver_view(), TYPICAL, tmp_path / "run", arc=arc)
+    with pytest.raises(CharacterisationError, match="no waveform file"):
+        run_job(job, fake_kit(tmp_path), ngspice=fake_ngspice(tmp_path, "true"))
+
+
+def test_kit_without_models_fails(tmp_path):
+    job = Job("leakage", driver_view(), TYPICAL, tmp_path / "run")
+    with pytest.raises(CharacterisationError, match="no OSDI"):
+        run_job(job, str(tmp_path), ngspice=fake_ngspice(tmp_path, "true"))
+
+
+# Second simulation of one delay and one pin capacitance
+# These need the kit and `make build`, and fail rather than skip without them.
+
+NETLIST = REPO / "build" / "extracted" / "cl_drv_1.spice"
+TYPICAL_LIB = REPO / "lib" / "clsense_typ_1p20V_25C.lib"
+
+
+def run_case(tmp_path, case, **values):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    text = (CASES / case).read_text()
+    values = {"models": f"{pdk_root}/ihp-sg13g2/{characterise.MODELS}", "netlist": str(NETLIST), **values}
+    for name, value in values.items():
+        text = text.replace("{" + name + "}", value)
+    (tmp_path / ".spiceinit").write_text("\n".join(characterise.spiceinit_lines(pdk_root)))
+    (tmp_path / "deck.sp").write_text(text)
+    assert NETLIST.is_file(), "run make build first"
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def driver_arc(pin, output):
+    cell = liberty.read(TYPICAL_LIB).child("cell", "cl_drv_1")
+    timing = [group for group in cell.child("pin", output).children("timing")
+              if group.attribute("related_pin") == pin]
+    assert len(timing) == 1
+    return timing[0]
+
+
+def test_data_arcs_against_ngspice_measure(tmp_path):
+    log = run_case(tmp_path, "drv_1_data_arcs.sp")
+    measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)
+                if name.startswith(("x_n_", "d_rise"))}
+    assert len(measured) == 5, log
+
+    # the deck's point is the second slew and the third load of cl_drv_1
+    x_n = driver_arc("D", "X_N")
+    point = {name: liberty.table(x_n.child(name))[2][1][2]
+             for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition")}
+    assert point["cell_fall"] == pytest.approx(measured["x_n_fall"] * 1e9, rel=0.02)
+    assert point["cell_rise"] == pytest.approx(measured["x_n_rise"] * 1e9, rel=0.02)
+    assert point["fall_transition"] == pytest.approx(measured["x_n_fall_slew"] * 1e9, rel=0.02)
+    assert point["rise_transition"] == pytest.approx(measured["x_n_rise_slew"] * 1e9, rel=0.02)
+
+    # the edges differ enough for a swap to show
+    assert abs(point["cell_rise"] - point["cell_fall"]) > 0.2 * point["cell_fall"]
+
+    # D rising raises X, whose load takes C V2 from VDD, and the two arcs share the rest
+    supply = -1.2 * measured["d_rise_charge"] * 1e12
+    internal = supply - 0.0648 * 1.2 ** 2
+    shared = (power_at(driver_power("D", "X"), "rise_power") + power_at(driver_power("D", "X_N"), "fall_power"))
+    assert shared == pytest.approx(internal, rel=0.05)
+
+
+def driver_power(pin, output):
+    cell = liberty.read(TYPICAL_LIB).child("cell", "cl_drv_1")
+    power = [group for group in cell.child("pin", output).children("internal_power")
+             if group.attribute("related_pin") == pin]
+    assert len(power) == 1
+    return power[0]
+
+
+def power_at(group, kind):
+    return liberty.table(group.child(kind))[2][1][2]
+
+
+def test_pin_capacitance_against_small_signal_runs(tmp_path):
+    charges = []
+    for clk in ("0", "1.2"):
+        log = run_case(tmp_path, "drv_1_capacitance.sp", clk=clk)
+        points = [(float(bias), float(farad)) for bias, farad in
+                  re.findall(r"^capacitance (\S+) (\S+)$", log, re.M)]
+        assert len(points) == 25, log
+
+        # charge over swing is the mean of C(V) over the swing
+        charges.append(sum((v1 - v0) * (c0 + c1) / 2 for (v0, c0), (v1, c1) in zip(points, points[1:])) / 1.2)
+    small_signal = sum(charges) / len(charges) * 1e12
+    pin = liberty.read(TYPICAL_LIB).child("cell", "cl_drv_1").child("pin", "D")
+    assert float(pin.attribute("capacitance")) == pytest.approx(small_signal, rel=0.1)

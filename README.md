@@ -2,7 +2,7 @@
 
 clsense is a library of clocked sense-amplifier cells for IHP SG13G2 that drop into sg13g2_stdcell rows. Each logic cell is one column of the logic-cell-embedded dual-rail PLA, sized for sg13_lv devices at 1.2 V and at a reduced near-threshold supply. The cells are drawn for least area.
 
-The library so far holds the row frame read from the kit, the layout flow and the dual-rail literal drivers, which keep Metal2 free for the router. The datasheet is doc/cells.rst and the design review is doc/design_review.rst.
+The library so far holds the row frame read from the kit, the layout flow and the dual-rail literal drivers, which keep Metal2 free for the router, with their Liberty files at three corners and a small routed block that uses them. The datasheet is doc/cells.rst and the design review is doc/design_review.rst.
 
 ## Requirements
 
@@ -12,9 +12,11 @@ The flow runs on a machine with the IHP SG13G2 PDK in `$PDK_ROOT`, Magic, KLayou
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt and builds every cell (devices, layout, LEF) into build/ |
+| `make` | installs the Python packages of requirements.txt and builds the whole library into build/: devices, layout, LEF, extraction, Liberty, the Verilog models and the rowtest block |
 | `make test` | builds, runs the unit tests and the pin-access check, then `signoff run signoff/clsense.toml`, whose last line is the verdict |
 | `make lef` | copies the rebuilt LEF over the committed one after a deliberate layout change |
+| `make lib` | copies the rebuilt Liberty files over the committed ones after a deliberate change of a cell or of the characteriser |
+| `make verilog` | writes the specify blocks of the committed Verilog models from the committed typical Liberty |
 | `make pin_access` | rewrites blocks/pin_access/report.txt, the router's access points of every pin at each site offset, from the committed LEF |
 | `make tech/row.json` | reads the row frame from sg13g2_stdcell again |
 
@@ -22,17 +24,18 @@ CI runs `.ci/run`, which installs, builds and runs `make test` with an empty HOM
 
 ## How a cell is made
 
-The schematic, cells/NAME/NAME.spice, is written directly and is the one source of device sizes. `python -m clsense.devices` has Magic draw each distinct device with the kit's generators. `python -m clsense.layout` places the devices in an NMOS and a PMOS strip after the cell's plan (cells/NAME/plan.py), draws the contacts, poly, Metal1 and the row frame from tech/row.json, checks the poly spacing of every net as it draws, and writes build/gds/NAME.gds. `python -m clsense.lef` writes the LEF abstract from that layout. GDS files are never committed.
+The schematic, cells/NAME/NAME.spice, is written directly and is the one source of device sizes. `python -m clsense.devices` has Magic draw each distinct device with the kit's generators. `python -m clsense.layout` places the devices in an NMOS and a PMOS strip after the cell's plan (cells/NAME/plan.py), draws the contacts, poly, Metal1 and the row frame from tech/row.json, checks the poly spacing of every net as it draws, and writes build/gds/NAME.gds. `python -m clsense.lef` writes the LEF abstract from that layout. GDS files are never committed. `signoff extract` writes the netlist of each layout to build/extracted/, and `python -m clsense.characterise` simulates those netlists with ngspice at every corner of the configuration and writes build/lib/clsense_CORNER.lib. It takes the output functions and the load grid of each cell from cells/NAME/timing.toml, and it prints the number of transients and the time that they took. `python -m clsense.verilog` writes the specify block of each Verilog model from the typical Liberty.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer) |
-| cells/NAME/ | schematic, placement plan and Verilog behaviour of each cell |
+| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer, characteriser, Liberty reader, specify writer) |
+| cells/NAME/ | schematic, placement plan, timing view and Verilog model of each cell |
 | tech/ | the row frame read from the kit |
-| blocks/ | OpenROAD runs on the row cells (so far the pin-access check) |
+| blocks/ | OpenROAD runs on the row cells: the pin-access check and the rowtest block |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones |
+| lib/ | committed Liberty files, one for each corner, compared with the rebuilt ones |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | unit tests, with inputs we write in tests/cases/ |
 | doc/ | datasheet and design review |
