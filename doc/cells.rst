@@ -5,8 +5,8 @@ Every cell is 3.78 um high on the 0.48 um CoreSite of sg13g2_stdcell, with
 Metal1 rails 0.44 um wide and its own substrate and well taps under the rails,
 so a row of clsense and kit cells needs no tap cells. The areas below are those
 of ``signoff run signoff/clsense.toml`` at commit a592acc, and the kit pair is
-the nearest pair of kit gates. Timing, capacitance and energy come with the
-Liberty files, which are not built yet.
+the nearest pair of kit gates. Timing, capacitance and energy are those of the
+committed Liberty files.
 
 Literal drivers
 ---------------
@@ -69,6 +69,63 @@ a threshold that the characterisation will set.
      - sg13g2_and2_2 + sg13g2_nor2b_2
      - 23.587
      - 0.923
+
+The table below gives the clock arcs at the typical corner (tt, 1.2 V, 25 C),
+at an input slew of 96.6 ps and the second load of each cell's grid, which is
+where the specify delays of the Verilog models are taken. The figures are those
+of lib/clsense_typ_1p20V_25C.lib, written by ``make build`` and ``make lib`` and
+committed at ec64ac5. The kit pair's figures come from the kit's typical Liberty at
+the same point, CLK to X through sg13g2_and2 (pin B) and CLK to X_N through
+sg13g2_nor2b (pin B_N).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cl_drv_1
+     - kit pair _1
+     - cl_drv_2
+     - kit pair _2
+   * - load (fF)
+     - 23.4
+     - 23.4
+     - 46.8
+     - 46.8
+   * - CLK to X, rise and fall (ps)
+     - 273, 169
+     - 171, 155
+     - 266, 177
+     - 199, 180
+   * - CLK to X_N, rise and fall (ps)
+     - 275, 170
+     - 237, 147
+     - 267, 177
+     - 252, 168
+   * - output slew, rise and fall (ps)
+     - 270, 117
+     -
+     - 266, 116
+     -
+   * - input capacitance, D and CLK (fF)
+     - 4.87, 2.54
+     -
+     - 6.79, 3.83
+     -
+   * - energy of a CLK cycle that raises X (fJ)
+     - 11.8
+     -
+     - 21.1
+     -
+   * - mean leakage (pW)
+     - 188
+     - 268
+     - 321
+     - 429
+
+The rise is the slower edge, because each rail is pulled up through two PMOS in
+series. The energy is internal to the cell, without the C V2 of the load. While
+CLK is high, an edge of D switches both rails, and each of the two arcs carries
+half of that edge's energy, so a power tool that sums the arcs counts it once.
 
 Device sizes (um, all at the minimum length of 0.13 um):
 
@@ -143,3 +200,75 @@ of the seven offsets of the 0.48 um sites against the 0.42 um Metal2 tracks.
 blocks/pin_access/report.txt lists the access points of each pin and names
 the run that made it. The fewest that any pin has is three, which is the
 number at which the router stops looking for more.
+
+Characterisation
+----------------
+
+``python -m clsense.characterise`` simulates the netlist that ``signoff
+extract`` writes from each layout, at the three 1.2 V corners of the
+configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Use
+   * - typ_1p20V_25C
+     - tt
+     - 1.20
+     - 25
+     - typical
+   * - slow_1p08V_125C
+     - ss
+     - 1.08
+     - 125
+     - setup
+   * - fast_1p32V_m40C
+     - ff
+     - 1.32
+     - -40
+     - hold
+
+Delay and slew tables are 5 by 5, over five of the seven slew and load points
+of the kit's tables for the same drive, with the kit's thresholds (50 % for
+delay, 20 to 80 % for slew) and a straight input ramp. Pin capacitance is the
+charge that the input source delivers over one edge divided by the swing, at
+96.6 ps and the smallest load, averaged over the other input's states. Leakage
+is given for each input state and counts every source, so it includes the gate
+leakage of a high input.
+
+``signoff`` simulates every CLK arc again, with the capacitances, leakages and
+energies. It does not simulate the arcs from D, because with the precharge
+description (``precharge = "!CLK"``) no allowed input sequence moves D while
+CLK is high. A driver's D does move while CLK is high after the SAE and hold of
+the cells that it feeds, so those arcs stay in the Liberty files. A unit test
+simulates D to X_N of cl_drv_1 once more at one point with ngspice's own
+measure (delay and slew of both edges, and the supply energy of the rising
+edge), and the input capacitance of D with small-signal runs across the swing.
+
+The two drivers need 654 transients, 218 at each corner, in 42 ngspice runs.
+In ``HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run`` on a clean clone of commit
+ec64ac5, so on 2 cores, they took 199 s, about 0.6 s a transient at each
+corner.
+
+Routed test block
+-----------------
+
+blocks/rowtest is an OpenROAD-flow-scripts configuration that places both
+drivers between kit flip-flops and routes them with the kit's cells on the
+ihp-sg13g2 platform, with our LEF, Liberty and GDS as additional files. Each
+driver's D comes from a flip-flop through a latch that is open while CLK is
+low, so D moves only in precharge. Each rail is held by a latch that is open
+while CLK is high and then taken by a flip-flop, because the rails return to
+zero when CLK falls.
+
+Our cells are dont_use in every stage, so that the resizer cannot exchange
+cl_drv_1 and cl_drv_2, and dont_touch in every stage but clock tree synthesis,
+which must reconnect their CLK pins. The platform's power grid does not fit a
+core this small, so blocks/rowtest/pdn.tcl is that grid without its TopMetal1
+straps. The flow reads only the typical Liberty, and ``signoff`` checks the
+routed block for DRC, LVS and the use of every row cell as now drawn, not its
+timing.

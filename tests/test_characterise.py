@@ -68,46 +68,34 @@ def test_quiet_states_of_the_driver():
 
 # Configuration
 
-def write(path, text):
-    path.write_text(text)
-    return path
+LOCKED = '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+OWN = 'include = "locked.toml"\n[library]\ncells = ["c"]\n'
+
+
+def configuration(tmp_path, monkeypatch, own):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "locked.toml").write_text(LOCKED)
+    (tmp_path / "own.toml").write_text(OWN + own)
+    return read_configuration("own.toml")
 
 
 def test_corner_entries_merge_over_the_included_file(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    write(tmp_path / "locked.toml", '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
-    write(tmp_path / "own.toml", 'include = "locked.toml"\n[library]\ncells = ["c"]\n'
-          '[[corner]]\nname = "typ"\nlib = ["lib/typ.lib"]\n'
-          '[[corner]]\nname = "fast"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\nlib = ["lib/fast.lib"]\n')
-    corners, cells = read_configuration("own.toml")
+    corners, cells = configuration(tmp_path, monkeypatch, '[[corner]]\nname = "typ"\nlib = ["lib/typ.lib"]\n'
+                                   '[[corner]]\nname = "fast"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\n'
+                                   'lib = ["lib/fast.lib"]\n')
     assert cells == ["c"]
     assert [(c.name, c.process, c.vdd, c.temp, c.libs) for c in corners] == [
         ("typ", "tt", 1.2, 25.0, ["lib/typ.lib"]), ("fast", "ff", 1.32, -40.0, ["lib/fast.lib"])]
 
 
-def test_corner_without_liberty_fails(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    write(tmp_path / "own.toml", '[library]\ncells = ["c"]\n[[corner]]\nname = "typ"\nprocess = "tt"\n'
-          'vdd = 1.2\ntemp = 25\n')
+@pytest.mark.parametrize("own", [
+    "",
+    '[[corner]]\nname = "typ"\nvdd = 1.1\nlib = ["lib/typ.lib"]\n',
+    '[[corner]]\nname = "slow"\nprocess = "ss"\ntemp = 125\nlib = ["lib/slow.lib"]\n',
+])
+def test_corner_without_liberty_or_supply_or_with_two_supplies_fails(tmp_path, monkeypatch, own):
     with pytest.raises(CharacterisationError):
-        read_configuration("own.toml")
-
-
-def test_conflicting_corner_entries_fail(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    write(tmp_path / "locked.toml", '[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
-    write(tmp_path / "own.toml", 'include = "locked.toml"\n[library]\ncells = ["c"]\n'
-          '[[corner]]\nname = "typ"\nvdd = 1.1\n')
-    with pytest.raises(CharacterisationError):
-        read_configuration("own.toml")
-
-
-def test_corner_without_supply_fails(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    write(tmp_path / "own.toml", '[library]\ncells = ["c"]\n[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n'
-          'lib = ["lib/typ.lib"]\n')
-    with pytest.raises(CharacterisationError):
-        read_configuration("own.toml")
+        configuration(tmp_path, monkeypatch, own)
 
 
 def test_missing_configuration_fails(tmp_path):
