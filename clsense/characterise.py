@@ -122,11 +122,11 @@ def read_configuration(path):
             corner[key] = value
     result = []
     for name, entry in corners.items():
-        missing = [key for key in ("process", "vdd", "temp", "lib") if key not in entry]
+        missing = [key for key in ("process", "vdd", "temp", "lib") if entry.get(key) in (None, "", [])]
         if missing:
             raise CharacterisationError(f"{path}: corner {name} has no {', '.join(missing)}")
         result.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                             list(entry.get("lib", []))))
+                             list(entry["lib"])))
     cells = merged["library"].get("cells")
     if not cells:
         raise CharacterisationError(f"{path}: no [library] cells")
@@ -379,6 +379,7 @@ def leakage_deck(job, pdk_root):
     for k, levels in enumerate(states(cell.inputs)):
         for pin in cell.inputs:
             body.append(f"alter v{node(pin)} dc = {corner.vdd * levels[pin]:g}")
+
         # every source counts, so that the gate leakage of a high input is included
         drawn = " + ".join([f"{corner.vdd:g} * i(vvdd)"]
                            + [f"{corner.vdd * levels[pin]:g} * i(v{node(pin)})" for pin in cell.inputs])

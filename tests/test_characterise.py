@@ -92,6 +92,7 @@ def test_corner_entries_merge_over_the_included_file(tmp_path, monkeypatch):
     "",
     '[[corner]]\nname = "typ"\nvdd = 1.1\nlib = ["lib/typ.lib"]\n',
     '[[corner]]\nname = "slow"\nprocess = "ss"\ntemp = 125\nlib = ["lib/slow.lib"]\n',
+    '[[corner]]\nname = "typ"\nlib = []\n',
 ])
 def test_corner_without_liberty_or_supply_or_with_two_supplies_fails(tmp_path, monkeypatch, own):
     with pytest.raises(CharacterisationError):
