@@ -10,7 +10,6 @@ CHARACTERISER := clsense/characterise.py clsense/measure.py clsense/liberty.py
 CONFIG := signoff/clsense.toml signoff/clsense.limits.toml
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL_LIB := lib/clsense_typ_1p20V_25C.lib
-MODELS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 BUILT_MODELS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 JOBS ?= $(shell nproc)
 PIN_ACCESS := $(PYTHON) blocks/pin_access/pin_access.py

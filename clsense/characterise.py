@@ -687,7 +687,7 @@ def parse_arguments(argv):
     parser.add_argument("--lef-dir", default="lef")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--work", default="build/characterise")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: the number of cores)")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
     return parser.parse_args(argv)
