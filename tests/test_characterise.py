@@ -269,12 +269,17 @@ def run_case(tmp_path, case, **values):
     return run.stdout
 
 
-def driver_arc(pin, output):
+def driver_group(kind, pin, output):
+    """The timing or internal_power group of cl_drv_1 from pin to output."""
     cell = liberty.read(TYPICAL_LIB).child("cell", "cl_drv_1")
-    timing = [group for group in cell.child("pin", output).children("timing")
-              if group.attribute("related_pin") == pin]
-    assert len(timing) == 1
-    return timing[0]
+    found = [group for group in cell.child("pin", output).children(kind) if group.attribute("related_pin") == pin]
+    assert len(found) == 1
+    return found[0]
+
+
+def at_deck_point(group, kind):
+    # the deck's point is the second slew and the third load of cl_drv_1
+    return liberty.table(group.child(kind))[2][1][2]
 
 
 def test_data_arcs_against_ngspice_measure(tmp_path):
@@ -283,9 +288,8 @@ def test_data_arcs_against_ngspice_measure(tmp_path):
                 if name.startswith(("x_n_", "d_rise"))}
     assert len(measured) == 5, log
 
-    # the deck's point is the second slew and the third load of cl_drv_1
-    x_n = driver_arc("D", "X_N")
-    point = {name: liberty.table(x_n.child(name))[2][1][2]
+    x_n = driver_group("timing", "D", "X_N")
+    point = {name: at_deck_point(x_n, name)
              for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition")}
     assert point["cell_fall"] == pytest.approx(measured["x_n_fall"] * 1e9, rel=0.02)
     assert point["cell_rise"] == pytest.approx(measured["x_n_rise"] * 1e9, rel=0.02)
@@ -298,20 +302,9 @@ def test_data_arcs_against_ngspice_measure(tmp_path):
     # D rising raises X, whose load takes C V2 from VDD, and the two arcs share the rest
     supply = -1.2 * measured["d_rise_charge"] * 1e12
     internal = supply - 0.0648 * 1.2 ** 2
-    shared = (power_at(driver_power("D", "X"), "rise_power") + power_at(driver_power("D", "X_N"), "fall_power"))
+    shared = (at_deck_point(driver_group("internal_power", "D", "X"), "rise_power")
+              + at_deck_point(driver_group("internal_power", "D", "X_N"), "fall_power"))
     assert shared == pytest.approx(internal, rel=0.05)
-
-
-def driver_power(pin, output):
-    cell = liberty.read(TYPICAL_LIB).child("cell", "cl_drv_1")
-    power = [group for group in cell.child("pin", output).children("internal_power")
-             if group.attribute("related_pin") == pin]
-    assert len(power) == 1
-    return power[0]
-
-
-def power_at(group, kind):
-    return liberty.table(group.child(kind))[2][1][2]
 
 
 def test_pin_capacitance_against_small_signal_runs(tmp_path):
