@@ -21,7 +21,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clsense import liberty
+from clsense import kit, liberty
 from clsense.measure import MeasureError, delay, integral, read_wrdata, settled, transition, value_at
 
 # five of the kit's seven slew index points, in ns
@@ -74,7 +74,7 @@ class Arc:
 
     @property
     def when(self):
-        return " & ".join(name if level else f"!{name}" for name, level in self.side.items())
+        return when_text(self.side)
 
     @property
     def label(self):
@@ -136,18 +136,16 @@ def read_configuration(path):
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([!&|^()]))")
 
 
+def function_words(function):
+    words = [match.group().strip() for match in FUNCTION_TOKEN.finditer(function)]
+    if "".join(words) != "".join(function.split()):
+        raise CharacterisationError(f"unreadable function {function!r}")
+    return words
+
+
 def function_names(function):
-    names = []
-    position = 0
-    text = function.strip()
-    while position < len(text):
-        match = FUNCTION_TOKEN.match(text, position)
-        if match is None or match.end() == position:
-            raise CharacterisationError(f"unreadable function {function!r}")
-        if match.group(1) and match.group(1) not in names:
-            names.append(match.group(1))
-        position = match.end()
-    return names
+    names = [word for word in function_words(function) if word not in ("!", "&", "|", "^", "(", ")")]
+    return list(dict.fromkeys(names))
 
 
 def evaluate(function, levels):
@@ -155,9 +153,7 @@ def evaluate(function, levels):
 
     Precedence runs from ! through ^ and & to |, as in the kit's files.
     """
-    words = [match.group().strip() for match in FUNCTION_TOKEN.finditer(function)]
-    if "".join(words) != "".join(function.split()):
-        raise CharacterisationError(f"unreadable function {function!r}")
+    words = function_words(function)
     position = 0
 
     def take():
@@ -212,12 +208,15 @@ def read_ports(netlist, name):
 
 
 def lef_area(path, name):
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: no LEF")
-    match = re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", path.read_text())
-    if match is None:
+    dbu = 0.001
+    try:
+        _, macros = kit.read_lef(path, dbu)
+    except (OSError, kit.KitError) as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    if not macros.get(name, {}).get("size"):
         raise CharacterisationError(f"{path}: no SIZE in the LEF of {name}")
-    return round(float(match.group(1)) * float(match.group(2)), 4)
+    width, height = macros[name]["size"]
+    return round(width * height * dbu * dbu, 4)
 
 
 def read_cell(name, cells_dir, netlist_dir, lef_dir):
@@ -633,7 +632,7 @@ def cell_lines(cell, corner, jobs):
             arc = job.arc
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";']
             if arc.side:
-                lines += [f'        sdf_cond : "{sdf_text(arc.side)}";', f'        when : "{when_text(arc.side)}";']
+                lines += [f'        sdf_cond : "{sdf_text(arc.side)}";', f'        when : "{arc.when}";']
             lines += [f"        timing_sense : {'positive_unate' if arc.positive else 'negative_unate'};",
                       "        timing_type : combinational;"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -643,7 +642,7 @@ def cell_lines(cell, corner, jobs):
             arc = job.arc
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             if arc.side:
-                lines.append(f'        when : "{when_text(arc.side)}";')
+                lines.append(f'        when : "{arc.when}";')
             for name in ("rise_power", "fall_power"):
                 lines += liberty.table_lines(name, "power_template_5x5", SLEWS, job.result[name], cell.loads)
             lines.append("      }")
