@@ -8,13 +8,13 @@ BUILT_LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 GENERATOR := clsense/layout.py clsense/spice.py clsense/layers.py tech/row.json
 CHARACTERISER := clsense/characterise.py clsense/measure.py clsense/liberty.py
 CONFIG := signoff/clsense.toml signoff/clsense.limits.toml
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+STUDY := clsense/threshold.py studies/vth/study.toml
 TYPICAL_LIB := lib/clsense_typ_1p20V_25C.lib
 BUILT_MODELS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 JOBS ?= $(shell nproc)
 PIN_ACCESS := $(PYTHON) blocks/pin_access/pin_access.py
 
-.PHONY: all install build lef lib verilog pin_access pin_access_check unit signoff test clean
+.PHONY: all install build lef lib verilog vth pin_access pin_access_check unit signoff test clean
 .SECONDEXPANSION:
 
 all: install build
@@ -22,7 +22,7 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: $(GDS) $(BUILT_LEF) build/lib/done $(BUILT_MODELS) build/rowtest/done
+build: $(GDS) $(BUILT_LEF) build/lib/done $(BUILT_MODELS) build/vth/done build/rowtest/done
 
 tech/row.json: clsense/kit.py
 	$(PYTHON) -m clsense.kit --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --out $@
@@ -47,6 +47,10 @@ build/lib/done: build/extracted/done $(CHARACTERISER) $(CONFIG) $(wildcard cells
 	echo "time characterisation: $$(( $$(date +%s) - start )) s"; exit $$status
 	touch $@
 
+build/vth/done: build/extracted/done $(STUDY) $(CHARACTERISER) $(SCHEMATICS) $(wildcard cells/*/timing.toml) $(wildcard lef/cl_*.lef)
+	$(PYTHON) -m clsense.threshold --jobs $(JOBS) --out build/vth
+	touch $@
+
 build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) clsense/verilog.py clsense/liberty.py
 	$(PYTHON) -m clsense.verilog --lib $(TYPICAL_LIB) --out build/verilog $<
 
@@ -61,11 +65,15 @@ lef: $(BUILT_LEF)
 
 # Copies the rebuilt Liberty files over the committed ones, after a deliberate change of a cell or the characteriser.
 lib: build/lib/done
-	cp $(foreach corner,$(CORNERS),build/lib/clsense_$(corner).lib) lib/
+	cp build/lib/clsense_*.lib lib/
 
 # Writes the specify blocks into the committed models, from the committed typical Liberty.
 verilog: $(BUILT_MODELS)
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
+
+# Runs the threshold study and copies its results over the committed ones.
+vth: build/vth/done
+	cp build/vth/result.toml build/vth/thresholds.rst studies/vth/
 
 # Rewrites the committed pin-access report, after a change of the LEF.
 pin_access:

@@ -12,6 +12,7 @@ measured here from those waveforms (clsense.measure).
 import argparse
 import concurrent.futures
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -39,6 +40,13 @@ OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 # not settled by then fails the table rather than leave a short delay in it.
 SETTLE_BASE = 1.0
 SETTLE_PER_PF = 40.0
+
+# Near threshold a cell is tens of times slower, so a probe of each cell and corner
+# measures how long its outputs take to settle, in windows 64 times the nominal ones,
+# and every window and time step of that cell and corner is stretched by a whole factor
+# that leaves a quarter more than the probe's slowest settling.
+PROBE_SCALE = 64
+SETTLE_MARGIN = 1.25
 
 
 class CharacterisationError(Exception):
@@ -90,6 +98,7 @@ class Job:
     arc: Arc = None
     pin: str = None
     side: dict = None
+    scale: int = 1
     transients: int = 0
     seconds: float = 0.0
     result: dict = None
@@ -307,14 +316,14 @@ def control(lines, body):
                     *body, "quit", ".endc", ".end", ""]
 
 
-def settle_time(load):
-    return SETTLE_BASE + SETTLE_PER_PF * load
+def settle_time(load, scale=1):
+    return scale * (SETTLE_BASE + SETTLE_PER_PF * load)
 
 
-def edge_plan(slew, load):
+def edge_plan(slew, load, scale=1):
     """Ramp time, edge start and window length of a two-edge transient, in ns."""
     ramp_time = slew / SLEW_SHARE
-    window = ramp_time + settle_time(load)
+    window = ramp_time + settle_time(load, scale)
     return ramp_time, LEAD, window
 
 
@@ -335,8 +344,8 @@ def fixed(points):
     return [(0.0, points[0][1]), (1.0, points[0][1])]
 
 
-def step_for(ramp_time):
-    return max(0.001, min(0.01, ramp_time / 20))
+def step_for(ramp_time, scale=1):
+    return scale * max(0.001, min(0.01, ramp_time / 20))
 
 
 def table_deck(job, pdk_root):
@@ -344,12 +353,12 @@ def table_deck(job, pdk_root):
     body = []
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(cell.loads):
-            ramp_time, start, window = edge_plan(slew, load)
+            ramp_time, start, window = edge_plan(slew, load, job.scale)
             sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in arc.side.items()}
             sources[arc.pin] = pulse(start, ramp_time, window, arc.positive, corner.vdd)
             loads = {output: load for output in cell.outputs}
             vectors = [f"v({node(arc.pin)})", *(f"v({node(output)})" for output in cell.outputs), "i(vvdd)"]
-            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
                                     f"point_{i}_{j}.txt", vectors)
             job.transients += 1
     title = f"{cell.name} {arc.label} when {arc.when or 'always'} at {corner.name}"
@@ -359,14 +368,14 @@ def table_deck(job, pdk_root):
 def capacitance_deck(job, pdk_root):
     cell, corner = job.cell, job.corner
     body = []
-    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0])
+    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0], job.scale)
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
         for k, side in enumerate(states(others)):
             sources = {other: fixed([(0.0, corner.vdd * level)]) for other, level in side.items()}
             sources[pin] = pulse(start, ramp_time, window, True, corner.vdd)
             loads = {output: cell.loads[0] for output in cell.outputs}
-            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
                                     f"pin_{pin}_{k}.txt", [f"v({node(pin)})", f"i(v{node(pin)})"])
             job.transients += 1
     return control(deck_head(cell, corner, f"{cell.name} pin capacitance at {corner.name}", pdk_root), body)
@@ -391,18 +400,36 @@ def quiet_deck(job, pdk_root):
     cell, corner = job.cell, job.corner
     body = []
     for i, slew in enumerate(SLEWS):
-        ramp_time, start, window = edge_plan(slew, cell.loads[0])
+        ramp_time, start, window = edge_plan(slew, cell.loads[0], job.scale)
         sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in job.side.items()}
         sources[job.pin] = pulse(start, ramp_time, window, True, corner.vdd)
         loads = {output: cell.loads[0] for output in cell.outputs}
-        body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time),
+        body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
                                 f"quiet_{i}.txt", [f"v({node(job.pin)})", "i(vvdd)"])
         job.transients += 1
     title = f"{cell.name} {job.pin} moving no output at {corner.name}"
     return control(deck_head(cell, corner, title, pdk_root), body)
 
 
-DECKS = {"table": table_deck, "capacitance": capacitance_deck, "leakage": leakage_deck, "quiet": quiet_deck}
+def probe_points(cell):
+    return [(arc, load) for arc in arcs(cell) for load in (cell.loads[0], cell.loads[-1])]
+
+
+def probe_deck(job, pdk_root):
+    cell, corner = job.cell, job.corner
+    body = []
+    for k, (arc, load) in enumerate(probe_points(cell)):
+        ramp_time, start, window = edge_plan(SLEWS[-1], load, PROBE_SCALE)
+        sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in arc.side.items()}
+        sources[arc.pin] = pulse(start, ramp_time, window, arc.positive, corner.vdd)
+        body += transient_lines(sources, {output: load for output in cell.outputs}, start + 2 * window + LEAD,
+                                step_for(ramp_time, PROBE_SCALE), f"probe_{k}.txt",
+                                [f"v({node(output)})" for output in cell.outputs])
+        job.transients += 1
+    return control(deck_head(cell, corner, f"{cell.name} settling probe at {corner.name}", pdk_root), body)
+
+
+DECKS = {"probe": probe_deck, "table": table_deck, "capacitance": capacitance_deck, "leakage": leakage_deck, "quiet": quiet_deck}
 
 
 # Measurements
@@ -415,6 +442,45 @@ def edge_energy(wave, vdd, begin, end):
     return (integral(times, power, begin, end) - leakage * (end - begin)) * 1e12
 
 
+def settling_time(times, values, target, tolerance, begin, end):
+    """Time after begin at which the waveform last leaves the band around target before end."""
+    settled(times, values, target, tolerance, end)
+    last = begin
+    for moment, value in zip(times, values):
+        if begin < moment <= end and abs(value - target) > tolerance:
+            last = moment
+    return last - begin
+
+
+def window_scale(settling, load):
+    """The least whole factor of the nominal window that covers the margin over a settling time in ns."""
+    return max(1, math.ceil(round(SETTLE_MARGIN * settling / settle_time(load), 6)))
+
+
+def measure_probe(job):
+    """The window factor of a cell at a corner, from the slowest settling of any output."""
+    vdd = job.corner.vdd
+    scale = 1
+    for k, (arc, load) in enumerate(probe_points(job.cell)):
+        wave = read_wrdata(job.folder / f"probe_{k}.txt")
+        ramp_time, start, window = edge_plan(SLEWS[-1], load, PROBE_SCALE)
+        edges = [(start, start + window), (start + window, start + 2 * window)]
+        for output in job.cell.outputs:
+            values = wave[f"v({node(output)})"]
+            for begin, end in edges:
+                before, after = (value_at(wave.time, values, moment * 1e-9) for moment in (begin, end))
+                if abs(after - before) <= vdd / 2:
+                    continue
+                rail = vdd if after > before else 0.0
+                try:
+                    settling = settling_time(wave.time, values, rail, SETTLE_TOLERANCE * vdd,
+                                             (begin + ramp_time) * 1e-9, end * 1e-9)
+                except MeasureError as error:
+                    raise MeasureError(f"{output} does not settle within the probe: {error}") from None
+                scale = max(scale, window_scale(settling * 1e9, load))
+    return scale
+
+
 def measure_table(job):
     cell, corner, arc = job.cell, job.corner, job.arc
     vdd = corner.vdd
@@ -423,7 +489,7 @@ def measure_table(job):
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(cell.loads):
             wave = read_wrdata(job.folder / f"point_{i}_{j}.txt")
-            ramp_time, start, window = edge_plan(slew, load)
+            ramp_time, start, window = edge_plan(slew, load, job.scale)
             times = wave.time
             stimulus, response = wave[f"v({node(arc.pin)})"], wave[f"v({node(arc.output)})"]
             begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
@@ -465,7 +531,7 @@ def shared_energy(wave, cell, vdd, load, begin, end):
 def measure_capacitance(job):
     cell, corner = job.cell, job.corner
     vdd = corner.vdd
-    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0])
+    ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0], job.scale)
     begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
     result = {}
     for pin in cell.inputs:
@@ -510,7 +576,7 @@ def measure_quiet(job):
     rises, falls = [], []
     for i, slew in enumerate(SLEWS):
         wave = read_wrdata(job.folder / f"quiet_{i}.txt")
-        ramp_time, start, window = edge_plan(slew, job.cell.loads[0])
+        ramp_time, start, window = edge_plan(slew, job.cell.loads[0], job.scale)
         begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
         rises.append(edge_energy(wave, vdd, begin, middle))
         falls.append(edge_energy(wave, vdd, middle, end))
@@ -546,7 +612,9 @@ def run_job(job, pdk_root, ngspice="ngspice"):
         reason = errors[0] if errors else f"exit status {completed.returncode}"
         raise CharacterisationError(f"{job.folder}: ngspice failed: {reason}")
     try:
-        if job.kind == "table":
+        if job.kind == "probe":
+            job.result = measure_probe(job)
+        elif job.kind == "table":
             job.result = measure_table(job)
         elif job.kind == "capacitance":
             job.result = measure_capacitance(job)
@@ -559,20 +627,26 @@ def run_job(job, pdk_root, ngspice="ngspice"):
     return job
 
 
-def plan_jobs(cells, corners, work):
+def plan_probes(cells, corners, work):
+    return [Job("probe", cell, corner, Path(work) / corner.name / cell.name / "probe")
+            for corner in corners for cell in cells]
+
+
+def plan_jobs(cells, corners, work, scales):
     jobs = []
     for corner in corners:
         for cell in cells:
             base = Path(work) / corner.name / cell.name
+            scale = scales[cell.name, corner.name]
             for arc in arcs(cell):
                 folder = base / f"{arc.pin}_{arc.output}_{''.join(str(v) for v in arc.side.values())}"
-                jobs.append(Job("table", cell, corner, folder, arc=arc))
-            jobs.append(Job("capacitance", cell, corner, base / "capacitance"))
+                jobs.append(Job("table", cell, corner, folder, arc=arc, scale=scale))
+            jobs.append(Job("capacitance", cell, corner, base / "capacitance", scale=scale))
             jobs.append(Job("leakage", cell, corner, base / "leakage"))
             for pin in cell.inputs:
                 for side in quiet_states(cell, pin):
                     folder = base / f"{pin}_quiet_{''.join(str(v) for v in side.values())}"
-                    jobs.append(Job("quiet", cell, corner, folder, pin=pin, side=side))
+                    jobs.append(Job("quiet", cell, corner, folder, pin=pin, side=side, scale=scale))
     return jobs
 
 
@@ -705,11 +779,15 @@ def main(argv=None):
                 raise CharacterisationError(f"unknown corner {', '.join(unknown)}")
             corners = [corner for corner in corners if corner.name in arguments.corner]
         cells = [read_cell(name, arguments.cells_dir, arguments.netlists, arguments.lef_dir) for name in names]
-        jobs = plan_jobs(cells, corners, arguments.work)
-        workers = max(1, min(arguments.jobs, len(jobs)))
         start = time.monotonic()
+        probes = plan_probes(cells, corners, arguments.work)
+        run_jobs(probes, max(1, min(arguments.jobs, len(probes))), pdk_root)
+        scales = {(probe.cell.name, probe.corner.name): probe.result for probe in probes}
+        jobs = plan_jobs(cells, corners, arguments.work, scales)
+        workers = max(1, min(arguments.jobs, len(jobs)))
         run_jobs(jobs, workers, pdk_root)
         elapsed = time.monotonic() - start
+        jobs += probes
         Path(arguments.out).mkdir(parents=True, exist_ok=True)
         for corner in corners:
             text = library_text(corner, cells, jobs, arguments.config)
@@ -720,7 +798,9 @@ def main(argv=None):
     for corner in corners:
         timed = [job for job in jobs if job.corner is corner and job.transients]
         count = sum(job.transients for job in timed)
-        print(f"{corner.name}: {count} transients, {sum(job.seconds for job in timed) / count:.2f} s each")
+        windows = ", ".join(f"{name} {scale}" for (name, at), scale in scales.items() if at == corner.name)
+        print(f"{corner.name}: {count} transients, {sum(job.seconds for job in timed) / count:.2f} s each, "
+              f"window factor {windows}")
     transients = sum(job.transients for job in jobs)
     print(f"characterised {len(cells)} cells at {len(corners)} corners: {transients} transients "
           f"in {len(jobs)} ngspice runs, {elapsed:.0f} s on {workers} workers")

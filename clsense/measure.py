@@ -33,7 +33,7 @@ class Waveforms:
         return self.columns[0]
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform file")
@@ -41,10 +41,10 @@ def read_wrdata(path):
     if not lines:
         raise MeasureError(f"{path}: empty waveform file")
 
-    # with wr_singlescale and wr_vecnames the first line names the time column and every vector
+    # with wr_singlescale and wr_vecnames the first line names the scale column and every vector
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: header {lines[0]!r} does not start with time")
+    if len(names) < 2 or names[0] != scale:
+        raise MeasureError(f"{path}: header {lines[0]!r} does not start with {scale}")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -61,7 +61,7 @@ def read_wrdata(path):
     if len(columns[0]) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     return Waveforms(names, columns, str(path))
 
 

@@ -1,5 +1,6 @@
 """Tests of clsense.characterise, and of its figures against a second simulation."""
 
+import math
 import os
 import re
 import subprocess
@@ -205,6 +206,73 @@ def test_leakage_of_every_state():
 def test_missing_or_garbled_leakage_fails(log):
     with pytest.raises(CharacterisationError):
         measure_leakage(leakage_job(), log)
+
+
+# Settling probe
+
+def test_settling_time_of_an_exponential_edge():
+    times = [k * 1e-10 for k in range(1001)]
+    values = [1.2 * (1 - math.exp(-t / 5e-9)) for t in times]
+
+    # 2 % of the swing is left after ln(50) time constants
+    assert characterise.settling_time(times, values, 1.2, 0.024, 0.0, 1e-7) == pytest.approx(
+        5e-9 * math.log(50), abs=1e-10)
+
+
+def test_settling_time_of_an_unsettled_edge_fails():
+    times = [k * 1e-10 for k in range(1001)]
+    values = [1.2 * (1 - math.exp(-t / 5e-8)) for t in times]
+    with pytest.raises(MeasureError):
+        characterise.settling_time(times, values, 1.2, 0.024, 0.0, 1e-7)
+
+
+@pytest.mark.parametrize("settling, load, scale", [
+    (0.0, 0.3, 1), (10.4, 0.3, 1), (10.41, 0.3, 2), (20.8, 0.3, 2), (20.81, 0.3, 3),
+    (0.8, 0.0, 1), (0.81, 0.0, 2)])
+def test_window_factor_just_inside_and_past_each_step(settling, load, scale):
+    # the nominal window at 0.3 pF is 13 ns, and 1.25 times 10.4 ns just fills it
+    assert characterise.window_scale(settling, load) == scale
+
+
+def probe_job(tmp_path, time_constants):
+    """A probe of the driver whose active output settles with the given time constant at each point, in ns."""
+    view = driver_view()
+    job = Job("probe", view, TYPICAL, tmp_path)
+    for k, (arc, load) in enumerate(characterise.probe_points(view)):
+        ramp_time, start, window = characterise.edge_plan(characterise.SLEWS[-1], load, characterise.PROBE_SCALE)
+        tau = time_constants[k]
+        times, active = [], []
+        for step in range(4001):
+            moment = (start + 2 * window + 0.1) * step / 4000
+            rise, fall = start + ramp_time, start + window + ramp_time
+            level = 0.0 if moment < rise else 1.2 * (1 - math.exp(-(moment - rise) / tau))
+            if moment >= fall:
+                level = 1.2 * (1 - math.exp(-(fall - rise) / tau)) * math.exp(-(moment - fall) / tau)
+            times.append(moment * 1e-9)
+            active.append(level)
+        rows = ["time v(x) v(x_n)"]
+        for moment, level in zip(times, active):
+            x, x_n = (level, 0.0) if arc.output == "X" else (0.0, level)
+            rows.append(f"{moment:.9e} {x:.6e} {x_n:.6e}")
+        (tmp_path / f"probe_{k}.txt").write_text("\n".join(rows) + "\n")
+    return job
+
+
+def test_probe_takes_the_slowest_point_first_or_last(tmp_path):
+    points = len(characterise.probe_points(driver_view()))
+
+    # ln(50) time constants of 5 ns at 1 fF need 24 nominal windows of 1.04 ns, and of 10 ns at 0.3 pF, 4 of 13 ns
+    for slow, tau, scale in ((0, 5.0, 24), (points - 1, 10.0, 4)):
+        taus = [0.05] * points
+        taus[slow] = tau
+        assert characterise.measure_probe(probe_job(tmp_path, taus)) == scale
+
+
+def test_probe_whose_output_never_settles_fails(tmp_path):
+    points = len(characterise.probe_points(driver_view()))
+    job = probe_job(tmp_path, [0.05] * (points - 1) + [400.0])
+    with pytest.raises(MeasureError, match="does not settle within the probe"):
+        characterise.measure_probe(job)
 
 
 # Runs with a stand-in for ngspice

@@ -2,7 +2,7 @@
 
 clsense is a library of clocked sense-amplifier cells for IHP SG13G2 that drop into sg13g2_stdcell rows. Each logic cell is one column of the logic-cell-embedded dual-rail PLA, sized for sg13_lv devices at 1.2 V and at a reduced near-threshold supply. The cells are drawn for least area.
 
-The library so far holds the row frame read from the kit, the layout flow and the dual-rail literal drivers, which keep Metal2 free for the router, with their Liberty files at three corners and a small routed block that uses them. The datasheet is doc/cells.rst and the design review is doc/design_review.rst.
+The library so far holds the row frame read from the kit, the layout flow and the dual-rail literal drivers, which keep Metal2 free for the router, with their Liberty files at the three 1.2 V corners and the two corners of the reduced supply, and a small routed block that uses them. The threshold study sets the provisional reduced supply. The datasheet is doc/cells.rst, the study is doc/studies/vth.rst and the design review is doc/design_review.rst.
 
 ## Requirements
 
@@ -12,10 +12,11 @@ The flow runs on a machine with the IHP SG13G2 PDK in `$PDK_ROOT`, Magic, KLayou
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of requirements.txt and builds the whole library into build/: devices, layout, LEF, extraction, Liberty, the Verilog models and the rowtest block |
+| `make` | installs the Python packages of requirements.txt and builds the whole library into build/: devices, layout, LEF, extraction, Liberty, the Verilog models, the threshold study and the rowtest block |
 | `make test` | builds, runs the unit tests and the pin-access check, then `signoff run signoff/clsense.toml`, whose last line is the verdict |
 | `make lef` | copies the rebuilt LEF over the committed one after a deliberate layout change |
 | `make lib` | copies the rebuilt Liberty files over the committed ones after a deliberate change of a cell or of the characteriser |
+| `make vth` | runs the threshold study and copies its results over studies/vth/result.toml and studies/vth/thresholds.rst |
 | `make verilog` | writes the specify blocks of the committed Verilog models from the committed typical Liberty |
 | `make pin_access` | rewrites blocks/pin_access/report.txt, the router's access points of every pin at each site offset, from the committed LEF |
 | `make tech/row.json` | reads the row frame from sg13g2_stdcell again |
@@ -30,9 +31,10 @@ The schematic, cells/NAME/NAME.spice, is written directly and is the one source 
 
 | folder | contents |
 |---|---|
-| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer, characteriser, Liberty reader, specify writer) |
+| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer, characteriser, Liberty reader, specify writer, threshold study) |
 | cells/NAME/ | schematic, placement plan, timing view and Verilog model of each cell |
 | tech/ | the row frame read from the kit |
+| studies/ | the threshold study's settings and its generated results |
 | blocks/ | OpenROAD runs on the row cells: the pin-access check and the rowtest block |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones |
 | lib/ | committed Liberty files, one for each corner, compared with the rebuilt ones |
