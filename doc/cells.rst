@@ -127,6 +127,45 @@ series. The energy is internal to the cell, without the C V2 of the load. While
 CLK is high, an edge of D switches both rails, and each of the two arcs carries
 half of that edge's energy, so a power tool that sums the arcs counts it once.
 
+The clock arc from CLK to X at every corner, at the same slew and loads, is
+given below from the committed Liberty files of commit a0acfda. At the slow
+reduced-supply corner the drivers are about seven times as slow as at the slow
+1.2 V corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cl_drv_1 CLK to X, rise and fall (ps)
+     - cl_drv_1 mean leakage (pW)
+     - cl_drv_2 CLK to X, rise and fall (ps)
+     - cl_drv_2 mean leakage (pW)
+   * - typ_1p20V_25C
+     - 273, 169
+     - 188
+     - 266, 177
+     - 321
+   * - slow_1p08V_125C
+     - 412, 254
+     - 1019
+     - 401, 265
+     - 1743
+   * - fast_1p32V_m40C
+     - 182, 118
+     - 375
+     - 177, 125
+     - 675
+   * - typ_0p77V_25C
+     - 815, 498
+     - 56
+     - 790, 520
+     - 93
+   * - slow_0p693V_m40C
+     - 2870, 1698
+     - 0.73
+     - 2740, 1757
+     - 1.27
+
 Device sizes (um, all at the minimum length of 0.13 um):
 
 .. list-table::
@@ -206,7 +245,8 @@ Characterisation
 
 ``python -m clsense.characterise`` simulates the netlist that ``signoff
 extract`` writes from each layout, at the three 1.2 V corners of the
-configuration.
+configuration and the two corners of the reduced supply, which the threshold
+study (doc/studies/vth.rst) sets.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +271,16 @@ configuration.
      - 1.32
      - -40
      - hold
+   * - typ_0p77V_25C
+     - tt
+     - 0.77
+     - 25
+     - typical at the reduced supply
+   * - slow_0p693V_m40C
+     - ss
+     - 0.693
+     - -40
+     - slow at the reduced supply
 
 Delay and slew tables are 5 by 5, over five of the seven slew and load points
 of the kit's tables for the same drive, with the kit's thresholds (50 % for
@@ -239,6 +289,22 @@ charge that the input source delivers over one edge divided by the swing, at
 96.6 ps and the smallest load, averaged over the other input's states. Leakage
 is given for each input state and counts every source, so it includes the gate
 leakage of a high input.
+
+Each edge of a transient has a window of 1 ns plus 40 ns for every pF of load,
+and the output must have settled within 2 % of its rail at the window's end.
+Near threshold a cell is tens of times slower, so before the tables a probe of
+each cell and corner lets every arc switch at the largest slew, with the
+smallest and the largest load, in windows 64 times as long. The windows and the
+longest time step of that cell and corner are then stretched by the least
+whole factor that leaves a quarter more than the slowest settling that the
+probe saw. The characteriser prints the factors. They are 1 at the three 1.2 V
+corners, where the Liberty files are the same as without the probe.
+
+The slew index is the same at every corner. At the slow reduced-supply corner,
+however, the drivers' rising output slews pass its largest point (2.5 ns)
+from the second load on, and the falling ones from the third, so a timing tool that takes a rail's slew into the next cell
+extrapolates beyond the tables there. Neither a wider slew grid for the reduced
+corners nor a smaller max_capacitance has been chosen yet.
 
 ``signoff`` simulates every CLK arc again, with the capacitances, leakages and
 energies. It does not simulate the arcs from D, because with the precharge
@@ -249,10 +315,12 @@ simulates D to X_N of cl_drv_1 once more at one point with ngspice's own
 measure (delay and slew of both edges, and the supply energy of the rising
 edge), and the input capacitance of D with small-signal runs across the swing.
 
-The two drivers need 654 transients, 218 at each corner, in 42 ngspice runs.
-In ``HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run`` on a clean clone of commit
-ec64ac5, so on 2 cores, they took 199 s, about 0.6 s a transient at each
-corner.
+The two drivers need 1170 transients, 234 at each corner, in 80 ngspice runs,
+of which 16 at each corner are the probe's. In ``HOME=$(mktemp -d) taskset -c
+2,3 bash .ci/run`` on a clean clone of commit a0acfda, so on 2 cores, they took
+318 s, 0.49 to 0.58 s a transient at each corner. A transient at the slow
+reduced-supply corner costs no more than one at 1.2 V, since its time step is
+stretched with its windows.
 
 Routed test block
 -----------------

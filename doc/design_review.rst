@@ -6,9 +6,10 @@ of the plan) before the cells that the findings concern were built, and this
 page covers the first two. For each finding it gives the failing case, the
 change made to the plan, and the test that will show the change works. The
 third round changed some of these fixes again, so the clsense architecture,
-not this page, holds the rules as they now stand. At the time of writing we
-are building the row frame, the layout flow and the two drivers (cl_drv_1 and
-cl_drv_2), and nothing that any finding needs exists yet. Each row therefore
+not this page, holds the rules as they now stand. At the time of writing the
+row frame, the layout flow, the two drivers (cl_drv_1 and cl_drv_2) with their
+Liberty files and the threshold study are built, and of what the findings need
+only the provisional reduced supply of finding 8 exists. Each row therefore
 names the build order step that will add its test.
 
 First review
@@ -138,7 +139,8 @@ The sections named in the fix column are those of the clsense architecture.
      - The reduced supply is the lowest at which a mismatch bench of the
        whole column decides correctly at 4 sigma at the slow reduced-supply
        corner (section Supplies and corners).
-     - Fixed in the plan, not built yet
+     - Fixed in the plan. The provisional supply of the threshold study
+       (doc/studies/vth.rst) is built, the bench is not.
      - Column mismatch bench in build order step 5 (cl_sa_or2_1), which
        confirms or raises the provisional supply of step 3 (threshold
        study).
