@@ -11,6 +11,7 @@ measured here from those waveforms (clsense.measure).
 
 import argparse
 import concurrent.futures
+import functools
 import itertools
 import math
 import os
@@ -595,22 +596,30 @@ def spiceinit_lines(pdk_root):
     return ["set num_threads=1", *(f"osdi '{path}'" for path in osdi), ""]
 
 
-def run_job(job, pdk_root, ngspice="ngspice"):
-    job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / ".spiceinit").write_text("\n".join(spiceinit_lines(pdk_root)))
-    for stale in job.folder.glob("*.txt"):
+def run_ngspice(folder, lines, pdk_root, ngspice="ngspice"):
+    """Runs one deck in its own folder and returns the log, failing on an error line or exit status."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines(pdk_root)))
+    for stale in folder.glob("*.txt"):
         stale.unlink()
-    deck = job.folder / "deck.sp"
-    deck.write_text("\n".join(DECKS[job.kind](job, pdk_root)))
-    start = time.monotonic()
-    completed = subprocess.run([ngspice, "-b", deck.name], cwd=job.folder, capture_output=True, text=True)
-    job.seconds = time.monotonic() - start
+    (folder / "deck.sp").write_text("\n".join(lines))
+    completed = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log_text = completed.stdout + completed.stderr
-    (job.folder / "ngspice.log").write_text(log_text)
+    (folder / "ngspice.log").write_text(log_text)
     errors = [line for line in log_text.splitlines() if ERROR_LINE.match(line)]
     if completed.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {completed.returncode}"
-        raise CharacterisationError(f"{job.folder}: ngspice failed: {reason}")
+        raise CharacterisationError(f"{folder}: ngspice failed: {reason}")
+    return log_text
+
+
+def run_job(job, pdk_root, ngspice="ngspice"):
+    lines = DECKS[job.kind](job, pdk_root)
+    start = time.monotonic()
+    try:
+        log_text = run_ngspice(job.folder, lines, pdk_root, ngspice)
+    finally:
+        job.seconds = time.monotonic() - start
     try:
         if job.kind == "probe":
             job.result = measure_probe(job)
@@ -650,17 +659,23 @@ def plan_jobs(cells, corners, work, scales):
     return jobs
 
 
-def run_jobs(jobs, workers, pdk_root):
+def run_pool(tasks, workers, errors=(CharacterisationError,)):
+    """Results of the tasks, run at most workers at once, or one error that names every failure."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_job, job, pdk_root) for job in jobs]
-        failures = []
+        futures = [pool.submit(task) for task in tasks]
+        failures, results = [], []
         for future in futures:
             try:
-                future.result()
-            except CharacterisationError as error:
+                results.append(future.result())
+            except errors as error:
                 failures.append(str(error))
     if failures:
         raise CharacterisationError("\n".join(failures))
+    return results
+
+
+def run_jobs(jobs, workers, pdk_root):
+    run_pool([functools.partial(run_job, job, pdk_root) for job in jobs], workers)
 
 
 # Liberty

@@ -9,11 +9,10 @@ and 0.9 times that supply decide the temperature of the slow reduced corner.
 """
 
 import argparse
-import concurrent.futures
+import functools
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -35,6 +34,9 @@ DELAY_SCALE = 32
 
 class ThresholdError(Exception):
     pass
+
+
+ERRORS = (ThresholdError, CharacterisationError)
 
 
 @dataclass(frozen=True)
@@ -231,35 +233,6 @@ def measure_delays(cell, corner, folder):
     return result
 
 
-def run_deck(lines, folder, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(characterise.spiceinit_lines(pdk_root)))
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    (folder / "deck.sp").write_text("\n".join(lines))
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log_text = completed.stdout + completed.stderr
-    (folder / "ngspice.log").write_text(log_text)
-    errors = [line for line in log_text.splitlines() if characterise.ERROR_LINE.match(line)]
-    if completed.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {completed.returncode}"
-        raise ThresholdError(f"{folder}: ngspice failed: {reason}")
-
-
-def run_all(tasks, workers):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        failures, results = [], []
-        for future in futures:
-            try:
-                results.append(future.result())
-            except (ThresholdError, CharacterisationError) as error:
-                failures.append(str(error))
-    if failures:
-        raise ThresholdError("\n".join(failures))
-    return results
-
-
 def run_study(study, schematics, cells_dir, netlists, lef_dir, work, workers, pdk_root):
     devices = study_devices(study, schematics)
     points = [(process, temperature) for process in study["processes"] for temperature in study["temperatures"]]
@@ -267,10 +240,10 @@ def run_study(study, schematics, cells_dir, netlists, lef_dir, work, workers, pd
     def sweep(point):
         process, temperature = point
         folder = Path(work) / f"{process}_{temperature:g}"
-        run_deck(sweep_deck(study, devices, process, temperature, pdk_root), folder, pdk_root)
+        characterise.run_ngspice(folder, sweep_deck(study, devices, process, temperature, pdk_root), pdk_root)
         return point, sweep_thresholds(study, devices, folder)
 
-    swept = dict(run_all([lambda point=point: sweep(point) for point in points], workers))
+    swept = dict(characterise.run_pool([functools.partial(sweep, point) for point in points], workers, ERRORS))
     thresholds = {(device, *point): value for point, (found, _) in swept.items() for device, value in found.items()}
 
     where = study["second_method"]
@@ -289,11 +262,12 @@ def run_study(study, schematics, cells_dir, netlists, lef_dir, work, workers, pd
     def delays(cell, temperature):
         corner = Corner(corner_name("ss", slow_vdd, temperature), "ss", slow_vdd, temperature)
         folder = Path(work) / f"delay_{cell.name}_{temperature:g}"
-        run_deck(delay_deck(cell, corner, pdk_root), folder, pdk_root)
+        characterise.run_ngspice(folder, delay_deck(cell, corner, pdk_root), pdk_root)
         return temperature, cell.name, measure_delays(cell, corner, folder)
 
-    measured = run_all([lambda cell=cell, temperature=temperature: delays(cell, temperature)
-                        for cell in cells for temperature in study["slow_temperatures"]], workers)
+    measured = characterise.run_pool([functools.partial(delays, cell, temperature)
+                                      for cell in cells for temperature in study["slow_temperatures"]],
+                                     workers, ERRORS)
     by_temperature = {}
     for temperature, name, figures in measured:
         by_temperature.setdefault(temperature, {}).update({f"{name} {key}": value for key, value in figures.items()})
@@ -410,7 +384,7 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         (out / "result.toml").write_text(result_text(study, outcome, arguments.study))
         (out / "thresholds.rst").write_text(report_text(study, outcome, arguments.study))
-    except (ThresholdError, CharacterisationError, tomllib.TOMLDecodeError, OSError) as error:
+    except (*ERRORS, tomllib.TOMLDecodeError, OSError) as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
     device, process, temperature, top = outcome["highest"]
