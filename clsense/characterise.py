@@ -3,8 +3,9 @@
 Every cell is simulated on the netlist that `signoff extract` writes. For each
 cell and corner we write one deck per timing arc, which runs the whole slew and
 load grid in one ngspice process, one deck for the pin capacitances, one for the
-leakage states and one for each input whose toggling moves no output. The decks
-run in a pool of single-threaded ngspice processes, each in its own folder, and
+leakage states and one for each input whose toggling moves no output. A probe
+deck of each cell and corner runs first and sets how long the windows of the
+others are. The decks run in a pool of single-threaded ngspice processes, each in its own folder, and
 write their waveforms with wrdata. Delays, slews, charges and energies are
 measured here from those waveforms (clsense.measure).
 """
@@ -430,7 +431,8 @@ def probe_deck(job, pdk_root):
     return control(deck_head(cell, corner, f"{cell.name} settling probe at {corner.name}", pdk_root), body)
 
 
-DECKS = {"probe": probe_deck, "table": table_deck, "capacitance": capacitance_deck, "leakage": leakage_deck, "quiet": quiet_deck}
+DECKS = {"probe": probe_deck, "table": table_deck, "capacitance": capacitance_deck, "leakage": leakage_deck,
+         "quiet": quiet_deck}
 
 
 # Measurements

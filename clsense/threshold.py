@@ -222,7 +222,8 @@ def measure_delays(cell, corner, folder):
         begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
         try:
             wave = read_wrdata(folder / f"arc_{number}.txt")
-            stimulus, response = wave[f"v({characterise.node(arc.pin)})"], wave[f"v({characterise.node(arc.output)})"]
+            stimulus = wave[f"v({characterise.node(arc.pin)})"]
+            response = wave[f"v({characterise.node(arc.output)})"]
             tolerance = characterise.SETTLE_TOLERANCE * vdd
             settled(wave.time, response, vdd, tolerance, middle)
             settled(wave.time, response, 0.0, tolerance, end)
@@ -244,7 +245,8 @@ def run_study(study, schematics, cells_dir, netlists, lef_dir, work, workers, pd
         return point, sweep_thresholds(study, devices, folder)
 
     swept = dict(characterise.run_pool([functools.partial(sweep, point) for point in points], workers, ERRORS))
-    thresholds = {(device, *point): value for point, (found, _) in swept.items() for device, value in found.items()}
+    thresholds = {(device, *point): value
+                  for point, (found, _) in swept.items() for device, value in found.items()}
 
     where = study["second_method"]
     reference = Device(where["device"], float(study["reference"]["width"]), float(study["reference"]["length"]))
@@ -270,13 +272,14 @@ def run_study(study, schematics, cells_dir, netlists, lef_dir, work, workers, pd
                                      workers, ERRORS)
     by_temperature = {}
     for temperature, name, figures in measured:
-        by_temperature.setdefault(temperature, {}).update({f"{name} {key}": value for key, value in figures.items()})
+        named = {f"{name} {key}": value for key, value in figures.items()}
+        by_temperature.setdefault(temperature, {}).update(named)
     slow_temperature = slower_temperature(by_temperature)
 
     return {"devices": devices, "thresholds": thresholds, "comparison": comparison,
             "highest": (top_device, top_process, top_temperature, top), "supply": supply, "slow_vdd": slow_vdd,
             "delays": by_temperature, "slow_temperature": slow_temperature,
-            "load": cells[0].loads[1] if cells else None}
+            "load": cells[0].loads[1]}
 
 
 # Reports
@@ -302,17 +305,17 @@ def result_text(study, outcome, source):
         lines += [f'"{name}" = {value:.4f}' for name, value in figures.items()]
         lines.append("")
     lines += ["[[corner]]",
-             f'name = "{corner_name("typ", supply, 25)}"',
-             'process = "tt"',
-             f"vdd = {supply:g}",
-             "temp = 25",
-             "",
-             "[[corner]]",
-             f'name = "{corner_name("slow", slow_vdd, slow)}"',
-             'process = "ss"',
-             f"vdd = {slow_vdd:g}",
-             f"temp = {slow:g}",
-             ""]
+              f'name = "{corner_name("typ", supply, 25)}"',
+              'process = "tt"',
+              f"vdd = {supply:g}",
+              "temp = 25",
+              "",
+              "[[corner]]",
+              f'name = "{corner_name("slow", slow_vdd, slow)}"',
+              'process = "ss"',
+              f"vdd = {slow_vdd:g}",
+              f"temp = {slow:g}",
+              ""]
     return "\n".join(lines)
 
 

@@ -61,8 +61,8 @@ def test_extrapolation_of_a_linear_region_curve():
     threshold, drain, slope = 0.5, 0.05, 1e-4
     start = threshold + drain / 2
     gate = [k * 0.001 for k in range(1201)]
-    current = [0.0 if v <= start else slope * (v - start) if v <= 0.8 else slope * (0.8 - start) + 0.5 * slope * (v - 0.8)
-               for v in gate]
+    current = [0.0 if v <= start else slope * (v - start) if v <= 0.8
+               else slope * (0.8 - start) + 0.5 * slope * (v - 0.8) for v in gate]
     assert extrapolated(gate, current, drain) == pytest.approx(threshold, abs=1e-6)
 
 
