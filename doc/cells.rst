@@ -301,10 +301,11 @@ probe saw. The characteriser prints the factors. They are 1 at the three 1.2 V
 corners, where the Liberty files are the same as without the probe.
 
 The slew index is the same at every corner. At the slow reduced-supply corner,
-however, the drivers' rising output slews pass its largest point (2.5 ns)
-from the second load on, and the falling ones from the third, so a timing tool that takes a rail's slew into the next cell
-extrapolates beyond the tables there. Neither a wider slew grid for the reduced
-corners nor a smaller max_capacitance has been chosen yet.
+however, the drivers' rising output slews pass its largest point (2.5 ns) from
+the second load on, and the falling ones from the third, so a timing tool that
+takes a rail's slew into the next cell extrapolates beyond the tables there.
+Neither a wider slew grid for the reduced corners nor a smaller
+max_capacitance has been chosen yet.
 
 ``signoff`` simulates every CLK arc again, with the capacitances, leakages and
 energies. It does not simulate the arcs from D, because with the precharge
