@@ -1,16 +1,17 @@
 """One OpenROAD run of the pin access check, for one site offset.
 
-Every cell of the given LEFs is placed exactly once in one R0 row, at the
-given site offset against the Metal2 tracks. pin_access then runs as the
-flow's global_route.tcl calls it, and the access points of the block are
-counted per master pin. Because each master has exactly one instance, every
-access point of a master pin belongs to that instance. pin_access.py starts
-seven of these runs:
+The run places the cells of the given LEFs in each row of pin_access.row_plan
+in turn, at the given site offset against the Metal2 tracks, runs pin_access
+as the flow's global_route.tcl calls it and counts the access points of the
+row per master pin. Every master is placed at most once in a row and the block
+is cleared between rows, so every access point of a master pin belongs to the
+one instance of that master. pin_access.py starts seven of these runs:
 
     openroad -python blocks/pin_access/offset_run.py --offset 3 --platform PLATFORM --work build/pin_access/offset_3 lef/cl_drv_1.lef lef/cl_drv_2.lef
 
-The run exits non-zero only when it cannot write a result. Errors of
-pin_access itself go into the result for pin_access.py to report.
+Each row writes its own result, ROW.json. The run exits non-zero only when it
+cannot write a result. Errors of pin_access itself go into the row's result
+for pin_access.py to report.
 """
 
 import argparse
@@ -23,17 +24,18 @@ import odb
 import openroad
 from openroad import Design, Tech
 
-from pin_access import (GAP_SITES, OFFSETS, RESULT, ROUTING_LAYERS, SITE, SUPPLY_TYPES,
-                        TRACK_LAYER, PinAccessError, check_file, platform_files)
+from pin_access import (GAP_SITES, OFFSETS, ROUTING_LAYERS, ROW_LAYERS, ROW_PHASES, SITE,
+                        SUPPLY_TYPES, TRACK_LAYER, PinAccessError, check_file, platform_files,
+                        row_file, row_plan)
 
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("lefs", nargs="+", metavar="LEF", help="cell LEF abstracts")
     parser.add_argument("--offset", type=int, required=True, choices=range(OFFSETS),
-                        help="site offset of every cell against the Metal2 tracks")
+                        help="site offset of the cells against the Metal2 tracks")
     parser.add_argument("--platform", required=True, help="ORFS platform folder")
-    parser.add_argument("--work", required=True, help="run folder for the result and database")
+    parser.add_argument("--work", required=True, help="run folder for the results")
     return parser.parse_args()
 
 
@@ -71,40 +73,93 @@ def read_libraries(tech, db, files, cell_lefs):
         if not masters:
             raise PinAccessError(f"no macro was read from {path}")
         for master in masters:
-            if master.getSite() is None or master.getSite().getName() != SITE:
-                raise PinAccessError(f"{master.getName()} in {path} is not on {SITE}")
-            if not signal_terms(master):
-                raise PinAccessError(f"{master.getName()} in {path} has no signal pin")
+            check_master(master, path)
         cells += masters
     return sites[0], cells
+
+
+def check_master(master, path):
+    if master.getSite() is None or master.getSite().getName() != SITE:
+        raise PinAccessError(f"{master.getName()} in {path} is not on {SITE}")
+    if not signal_terms(master):
+        raise PinAccessError(f"{master.getName()} in {path} has no signal pin")
+
+
+def kit_master(db, name, stdcell_lef):
+    master = db.findMaster(name)
+    if master is None:
+        raise PinAccessError(f"kit cell {name} is not in {stdcell_lef}")
+    check_master(master, stdcell_lef)
+    return master
 
 
 def signal_terms(master):
     return [term for term in master.getMTerms() if term.getSigType() not in SUPPLY_TYPES]
 
 
-# Row
+# Rows
 
-def build_row(db, site, cells, offset):
-    """Place each cell once at the site offset in one R0 row, and give every pin its own net."""
-    width = site.getWidth()
-    widest = max(math.ceil(master.getWidth() / width) for master in cells)
+def sites_of(master, site):
+    return math.ceil(master.getWidth() / site.getWidth())
 
-    # Slots of a whole number of OFFSETS sites keep every instance at the same offset.
+
+def apart_placement(cells, site, offset):
+    """Place each cell once, at the site offset, with slots of a whole number of OFFSETS sites."""
+    widest = max(sites_of(master, site) for master in cells)
     slot = OFFSETS * math.ceil((widest + GAP_SITES) / OFFSETS)
     first = GAP_SITES + (offset - GAP_SITES) % OFFSETS
-    row_sites = first + len(cells) * slot
+    return [(master, first + index * slot) for index, master in enumerate(cells)], slot - widest
 
-    block = odb.dbBlock_create(odb.dbChip_create(db, db.getTech()), "pin_access")
-    height = site.getHeight()
-    block.setDieArea(odb.Rect(0, 0, row_sites * width, 3 * height))
-    odb.dbRow_create(block, "ROW_0", site, 0, height, "R0", "HORIZONTAL", row_sites, width)
 
-    for index, master in enumerate(cells):
+def abutted_placement(cells, site, offset, left, right):
+    """Place the kit cell left, the cells and the kit cell right with no gap.
+
+    The cell next to the left kit cell sits at the site offset.
+    """
+    start = GAP_SITES + sites_of(left, site)
+    start += (offset - start) % OFFSETS
+    placement = [(left, start - sites_of(left, site))]
+    x = start
+    for master in [*cells, right]:
+        placement.append((master, x))
+        x += sites_of(master, site)
+    return placement, 0
+
+
+def row_sites(placement, site):
+    master, x = placement[-1]
+    return x + sites_of(master, site) + GAP_SITES
+
+
+def clear_block(block):
+    # pin_access reads the access points already in the database back in, so
+    # the points of the last row are removed with its instances.
+    for point in list(block.getAccessPoints()):
+        odb.dbAccessPoint_destroy(point)
+    for instance in list(block.getInsts()):
+        odb.dbInst_destroy(instance)
+    for net in list(block.getNets()):
+        odb.dbNet_destroy(net)
+    for row in list(block.getRows()):
+        odb.dbRow_destroy(row)
+
+
+def build_row(block, site, placement, orientation, number, offset):
+    """Place the row with its lower edge at number x site height, and give every pin its own net."""
+    width = site.getWidth()
+    y = number * site.getHeight()
+    odb.dbRow_create(block, "ROW", site, 0, y, orientation, "HORIZONTAL",
+                     row_sites(placement, site), width)
+
+    for master, x in placement:
         instance = odb.dbInst_create(block, master, f"{master.getName()}_{offset}")
-        instance.setLocation((first + index * slot) * width, height)
-        instance.setOrient("R0")
+        instance.setOrient(orientation)
+        instance.setLocation(x * width, y)
         instance.setPlacementStatus("FIRM")
+        box = instance.getBBox()
+        if (box.xMin(), box.yMin()) != (x * width, y):
+            raise PinAccessError(f"{instance.getName()} in {orientation} landed at "
+                                 f"({box.xMin()}, {box.yMin()}), not ({x * width}, {y})")
         for iterm in instance.getITerms():
             term = iterm.getMTerm()
             net = odb.dbNet_create(block, f"{instance.getName()}_{term.getName()}")
@@ -112,8 +167,10 @@ def build_row(db, site, cells, offset):
                 net.setSigType(term.getSigType())
                 net.setSpecial()
             iterm.connect(net)
-    return block, slot - widest
+    return y
 
+
+# Tracks
 
 def track_pitch(block, site):
     layer = block.getDb().getTech().findLayer(TRACK_LAYER)
@@ -124,6 +181,25 @@ def track_pitch(block, site):
     if origin % step or step // math.gcd(step, site.getWidth()) != OFFSETS:
         raise PinAccessError(f"{TRACK_LAYER} tracks at {origin} + n x {step} do not give "
                              f"{OFFSETS} site offsets")
+    return step
+
+
+def row_pitch(block, site):
+    """Return the y pitch of the tracks of ROW_LAYERS, which must give ROW_PHASES row phases."""
+    steps = set()
+    for name in ROW_LAYERS:
+        layer = block.getDb().getTech().findLayer(name)
+        grid = block.findTrackGrid(layer) if layer else None
+        if grid is None or grid.getNumGridPatternsY() != 1:
+            raise PinAccessError(f"make_tracks.tcl gave no single y track pattern on {name}")
+        origin, _, step = grid.getGridPatternY(0)
+        if origin % step:
+            raise PinAccessError(f"{name} tracks start at {origin}, off their pitch {step}")
+        steps.add(step)
+    step = steps.pop()
+    if steps or step // math.gcd(step, site.getHeight()) != ROW_PHASES:
+        raise PinAccessError(f"the y tracks of {', '.join(ROW_LAYERS)} do not give "
+                             f"{ROW_PHASES} row phases")
     return step
 
 
@@ -160,6 +236,7 @@ def count_access(block, cells, pitch):
             raise PinAccessError(f"an access point belongs to {cell}, which is not placed")
         points.setdefault((cell, pin.getMTerm().getName()), []).append(point)
 
+    # An MX instance is flipped about its own x axis, so its x is that of R0.
     counts = {}
     for master in cells:
         cell = master.getName()
@@ -176,42 +253,75 @@ def count_access(block, cells, pitch):
     return counts
 
 
+def failing(counts):
+    return any(count["points"] == 0 or not count["pattern"]
+               for pins in counts.values() for count in pins.values())
+
+
 def main():
     arguments = parse_arguments()
     for path in arguments.lefs:
         check_file(path, "cell LEF")
     files = platform_files(arguments.platform)
     tracks = check_file(files["track script"], "track script")
+    os.makedirs(arguments.work, exist_ok=True)
 
-    # Libraries and row
+    # Libraries and placements
     tech = Tech()
     db = tech.getDB()
     site, cells = read_libraries(tech, db, files, arguments.lefs)
     design = Design(tech)
-    block, gap = build_row(db, site, cells, arguments.offset)
+    plan = []
+    for row in row_plan(arguments.offset):
+        if row["arrangement"] == "apart":
+            row_cells = cells
+            placement, gap = apart_placement(cells, site, arguments.offset)
+        else:
+            left, right = (kit_master(db, name, files["stdcell LEF"]) for name in row["kit"])
+            row_cells = cells if row["order"] == "lef" else cells[::-1]
+            placement, gap = abutted_placement(row_cells, site, arguments.offset, left, right)
+        plan.append((row, placement, gap))
 
-    # Tracks and pin access
+    # Block and tracks
+    block = odb.dbBlock_create(odb.dbChip_create(db, db.getTech()), "pin_access")
+    width = max(row_sites(placement, site) for _, placement, _ in plan) * site.getWidth()
+    height = (max(row["number"] for row, _, _ in plan) + 2) * site.getHeight()
+    block.setDieArea(odb.Rect(0, 0, width, height))
     tcl(design, f"source {{{tracks}}}")
     pitch = track_pitch(block, site)
+    step = row_pitch(block, site)
     tcl(design, f"set_routing_layers -signal {ROUTING_LAYERS}")
-    errors = run_pin_access(design)
-    os.makedirs(arguments.work, exist_ok=True)
-    tcl(design, f"write_db {{{os.path.join(arguments.work, 'pin_access.odb')}}}")
+    dbu = db.getTech().getDbUnitsPerMicron()
 
-    # Result
-    result = {
-        "offset": arguments.offset,
-        "openroad": openroad.openroad_version(),
-        "phase": site.getWidth() % pitch / db.getTech().getDbUnitsPerMicron(),
-        "gap": gap,
-        "pins": {master.getName(): [term.getName() for term in signal_terms(master)]
-                 for master in cells},
-        "counts": {} if errors else count_access(block, cells, pitch),
-        "errors": errors,
-    }
-    with open(os.path.join(arguments.work, RESULT), "w", encoding="utf-8") as file:
-        json.dump(result, file, indent=1)
-        file.write("\n")
+    # Rows
+    for row, placement, gap in plan:
+        clear_block(block)
+        y = build_row(block, site, placement, row["orientation"], row["number"], arguments.offset)
+        errors = run_pin_access(design)
+        placed = [master for master, _ in placement]
+        counts = {} if errors else count_access(block, placed, pitch)
+        if errors or failing(counts):
+            tcl(design, f"write_db {{{os.path.join(arguments.work, row['name'] + '.odb')}}}")
+
+        result = {
+            "offset": arguments.offset,
+            "openroad": openroad.openroad_version(),
+            "phase": site.getWidth() % pitch / dbu,
+            "gap": gap,
+            "pins": {master.getName(): [term.getName() for term in signal_terms(master)]
+                     for master in placed},
+            "counts": counts,
+            "errors": errors,
+            "row": row["name"],
+            "arrangement": row["arrangement"],
+            "orientation": row["orientation"],
+            "row_y": y / dbu,
+            "row_phase": y % step / dbu,
+            "cells": [master.getName() for master in placed],
+        }
+        with open(row_file(arguments.work, row["name"]), "w", encoding="utf-8") as file:
+            json.dump(result, file, indent=1)
+            file.write("\n")
     return 0
 
 

@@ -1,11 +1,12 @@
 """Pin access of the clsense cells as the block flow's detailed router sees it.
 
 We check every cell of the given LEFs at each of the seven site offsets that a
-0.48 um CoreSite can take against the 0.42 um Metal2 track grid. Each offset is
-its own OpenROAD run (offset_run.py), which places every cell once, runs
-pin_access as the flow's global_route.tcl calls it and writes the access-point
-count of every signal pin. This script starts the runs, collects their results
-into a report and fails if any signal pin has no access point.
+0.48 um CoreSite can take against the 0.42 um Metal2 track grid, in R0 and MX
+rows at every y phase and abutted to kit cells. Each offset is its own OpenROAD
+run (offset_run.py), which places the cells in one row after another and runs
+pin_access on each row as the flow's global_route.tcl calls it. This script
+starts the runs, collects the access-point count of every signal pin into a
+report and fails if any pin has no access point or no access pattern.
 
 Run it from the repository root:
 
@@ -26,6 +27,17 @@ import textwrap
 SITE = "CoreSite"
 TRACK_LAYER = "Metal2"
 OFFSETS = 7
+ROW_LAYERS = ("Metal1", "Metal3")
+ROW_PHASES = 8
+ORIENTATIONS = ("R0", "MX")
+
+# Kit cells at the left and right end of the two abutted rows, which hold our
+# cells in LEF order and reversed. Each kit cell has a signal pin within
+# 0.2 um of the edge it shares with our cells.
+ABUTTED = (
+    {"order": "lef", "kit": ("sg13g2_a22oi_1", "sg13g2_xor2_1")},
+    {"order": "reversed", "kit": ("sg13g2_and2_1", "sg13g2_a22oi_1")},
+)
 
 # MIN_ROUTING_LAYER and MAX_ROUTING_LAYER of the platform's config.mk
 ROUTING_LAYERS = "Metal2-Metal5"
@@ -34,10 +46,11 @@ SUPPLY_TYPES = ("POWER", "GROUND")
 WIDTH = 88
 
 RUN_SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "offset_run.py")
-RESULT = "result.json"
 LOG = "run.log"
 RESULT_FIELDS = {"offset": int, "openroad": str, "phase": float, "gap": int,
                  "pins": dict, "counts": dict, "errors": list}
+ROW_FIELDS = {"row": str, "arrangement": str, "orientation": str, "row_y": float,
+              "row_phase": float, "cells": list}
 
 
 class PinAccessError(Exception):
@@ -52,7 +65,11 @@ def parse_arguments():
     parser.add_argument("--report", help="report file (default: standard output only)")
     parser.add_argument("--work", default="build/pin_access",
                         help="folder of the run folders offset_K (default build/pin_access)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="runs at a time (default: the cores this process may use)")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        raise PinAccessError("--jobs must be at least 1")
     if arguments.platform is None:
         if not os.environ.get("FLOW_HOME"):
             raise PinAccessError("set FLOW_HOME or give --platform")
@@ -101,6 +118,38 @@ def git_state(report_path):
     return commit, sum(1 for line in status if line[3:] != own)
 
 
+# Rows
+
+def row_plan(offset):
+    """Return the rows of the run at the offset, in report order.
+
+    Row number n lies at y = n x the row height. The cells apart take rows 1
+    to ROW_PHASES, which meet the horizontal tracks at every y phase. The
+    abutted rows move up with the offset, like rows k + 1 and k + 2 of a block.
+    """
+    rows = []
+    for orientation in ORIENTATIONS:
+        for number in range(1, ROW_PHASES + 1):
+            rows.append({"name": f"apart_{orientation}_{number}", "arrangement": "apart",
+                         "orientation": orientation, "number": number})
+    for index, abutted in enumerate(ABUTTED, 1):
+        for number, orientation in enumerate(ORIENTATIONS, offset + 1):
+            rows.append({"name": f"abutted_{index}_{orientation}",
+                         "arrangement": f"abutted {index}", "orientation": orientation,
+                         "number": number, **abutted})
+    return rows
+
+
+def row_file(folder, name):
+    return os.path.join(folder, f"{name}.json")
+
+
+def row_label(row):
+    if row["arrangement"] == "apart":
+        return f"{row['orientation']} row at y phase {row['row_phase']:.2f}"
+    return f"{row['arrangement'].replace(' ', ' row ')} in {row['orientation']}"
+
+
 # Offset runs
 
 def start_run(offset, arguments):
@@ -109,9 +158,9 @@ def start_run(offset, arguments):
     os.makedirs(folder, exist_ok=True)
 
     # A result left from an earlier run would pass for this one.
-    result = os.path.join(folder, RESULT)
-    if os.path.exists(result):
-        os.remove(result)
+    for name in os.listdir(folder):
+        if name.endswith((".json", ".odb")):
+            os.remove(os.path.join(folder, name))
 
     command = ["openroad", "-python", RUN_SCRIPT, "--offset", str(offset),
                "--platform", arguments.platform, "--work", folder, *arguments.lefs]
@@ -121,8 +170,8 @@ def start_run(offset, arguments):
 
 
 def run_offsets(arguments):
-    """Run every offset, at most one run a core, and return the exit status of each."""
-    workers = min(OFFSETS, os.cpu_count() or 1)
+    """Run every offset, at most --jobs at a time, and return the exit status of each."""
+    workers = min(OFFSETS, arguments.jobs)
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         statuses = pool.map(lambda offset: start_run(offset, arguments), range(OFFSETS))
         return dict(zip(range(OFFSETS), statuses))
@@ -164,6 +213,25 @@ def read_result(path, offset):
     if result["offset"] != offset:
         raise PinAccessError(f"the result {path} is for offset {result['offset']}, "
                              f"not {offset}")
+    return result
+
+
+def read_row_result(path, offset, row):
+    """Read the result of one row of the plan, and check that it is that row's."""
+    result = read_result(path, offset)
+    where = f"the result {path} of offset {offset}"
+    for field, kind in ROW_FIELDS.items():
+        if not isinstance(result.get(field), kind):
+            raise PinAccessError(f"{where} has no valid field {field}")
+    found = (result["row"], result["arrangement"], result["orientation"])
+    expected = (row["name"], row["arrangement"], row["orientation"])
+    if found != expected:
+        raise PinAccessError(f"{where} is for row {', '.join(found)}, "
+                             f"not {', '.join(expected)}")
+    cells = result["cells"]
+    if (not all(isinstance(cell, str) for cell in cells) or len(set(cells)) != len(cells)
+            or sorted(cells) != sorted(result["pins"])):
+        raise PinAccessError(f"{where} places cells {cells} that do not match its pins")
     return result
 
 
@@ -225,8 +293,59 @@ def collect(results):
     return rows, []
 
 
+def collect_rows(plan, results):
+    """Collect the results of every row of the plan, given by row name and then offset.
+
+    Each row is collected on its own, as collect does, and its report rows are
+    marked with the row. Any row of the plan without results, or a result of
+    a row that is not in the plan, fails.
+    """
+    names = [row["name"] for row in plan]
+    if sorted(results) != sorted(names):
+        missing = sorted(set(names) - set(results))
+        extra = sorted(set(results) - set(names))
+        raise PinAccessError(f"results of rows do not match the plan: missing {missing}, "
+                             f"not planned {extra}")
+
+    rows = []
+    errors = []
+    for row in plan:
+        runs = results[row["name"]]
+        try:
+            row_rows, row_errors = collect(runs)
+        except PinAccessError as error:
+            raise PinAccessError(f"row {row['name']}: {error}") from None
+        cells = runs[0]["cells"]
+        for offset, result in runs.items():
+            if result["cells"] != cells:
+                raise PinAccessError(f"row {row['name']} at offset {offset} places "
+                                     f"{result['cells']}, at offset 0 {cells}")
+        if row["arrangement"] == "apart" and len({run["row_phase"] for run in runs.values()}) > 1:
+            raise PinAccessError(f"row {row['name']} lies at other y phases at other offsets")
+
+        for line in row_errors:
+            errors.append(f"{row_label({**row, 'row_phase': runs[0]['row_phase']})}: {line}")
+        for item in row_rows:
+            item.update(row=row["name"], arrangement=row["arrangement"],
+                        orientation=row["orientation"],
+                        row_phase=runs[item["offset"]]["row_phase"])
+        rows += row_rows
+
+    # Each orientation must meet every y phase in its rows apart.
+    for orientation in ORIENTATIONS:
+        phases = {run["row_phase"] for row in plan
+                  if row["arrangement"] == "apart" and row["orientation"] == orientation
+                  for run in results[row["name"]].values()}
+        if len(phases) != ROW_PHASES:
+            raise PinAccessError(f"the {orientation} rows apart lie at {len(phases)} y phases, "
+                                 f"expected {ROW_PHASES}")
+    if errors:
+        return [], errors
+    return rows, []
+
+
 def least_counts(rows):
-    """Return the least access-point count of each cell and how many pins are at it."""
+    """Return the least access-point count of each cell and how many cases are at it."""
     summary = {}
     for cell in dict.fromkeys(row["cell"] for row in rows):
         cell_rows = [row for row in rows if row["cell"] == cell]
@@ -238,6 +357,15 @@ def least_counts(rows):
             "pins": len(cell_rows),
         }
     return summary
+
+
+def least_per_pin(rows):
+    """Return the least access-point count of each cell pin, in the order the rows give them."""
+    least = {}
+    for row in rows:
+        key = (row["cell"], row["pin"])
+        least[key] = min(least.get(key, row["points"]), row["points"])
+    return least
 
 
 def failed_pins(rows):
@@ -254,33 +382,102 @@ def format_table(table):
     return lines
 
 
+def phase_list(phases):
+    return ", ".join(f"{phase:.2f}" for phase in sorted(phases))
+
+
+def apart_table(rows, orientation, cells, phases):
+    found = {(row["cell"], row["offset"], row["pin"], row["row_phase"]): row for row in rows
+             if row["arrangement"] == "apart" and row["orientation"] == orientation}
+    table = [("cell", "offset", "pin", *(f"{phase:.2f}" for phase in phases))]
+    for cell, pins in cells.items():
+        for offset in range(OFFSETS):
+            for pin in pins:
+                entries = [found[cell, offset, pin, phase] for phase in phases]
+                table.append((cell, str(offset), pin,
+                              *(f"{entry['points']}/{entry['on_track']}" for entry in entries)))
+    return format_table(table)
+
+
+def abutted_table(rows, arrangements):
+    table = [("row", "cell", "pin", *ORIENTATIONS)]
+    for arrangement, sequence in arrangements.items():
+        arrangement_rows = [row for row in rows if row["arrangement"] == arrangement]
+        least = {orientation: least_per_pin(row for row in arrangement_rows
+                                            if row["orientation"] == orientation)
+                 for orientation in ORIENTATIONS}
+        for cell in sequence:
+            for key in least[ORIENTATIONS[0]]:
+                if key[0] == cell:
+                    table.append((arrangement.split()[-1], cell, key[1],
+                                  *(str(least[orientation][key]) for orientation in ORIENTATIONS)))
+    return format_table(table)
+
+
+def pin_table(rows, cells):
+    groups = {f"{orientation} apart": [row for row in rows if row["arrangement"] == "apart"
+                                      and row["orientation"] == orientation]
+              for orientation in ORIENTATIONS}
+    groups["abutted"] = [row for row in rows if row["arrangement"] != "apart"]
+    least = {name: least_per_pin(group) for name, group in groups.items()}
+    overall = least_per_pin(rows)
+    table = [("cell", "pin", *groups, "least")]
+    for cell, pins in cells.items():
+        for pin in pins:
+            table.append((cell, pin, *(str(least[name][cell, pin]) for name in groups),
+                          str(overall[cell, pin])))
+    return format_table(table)
+
+
 def format_report(setup, rows, errors):
     changes = setup["changes"]
     state = (f"work tree with changes ({changes} path{'s' if changes > 1 else ''})"
              if changes else "clean work tree")
-    setup_text = (
-        f"Each site offset from 0 to {OFFSETS - 1} is its own OpenROAD run, which places every "
-        f"cell exactly once in an R0 row of {SITE}, so offset k puts the cell origin "
-        f"k x {setup['phase']:g} um to the right of a {TRACK_LAYER} track and every access "
-        "point of a master pin belongs to that one instance. Neighbours are at least "
-        f"{setup['gap']} sites apart, so no two instances share a track. The tracks come "
-        "from the platform's make_tracks.tcl, the routing layers are "
+    run_text = (
+        f"Each site offset from 0 to {OFFSETS - 1} is its own OpenROAD run. It places the cells "
+        "in one row after another and runs pin_access on each row, with the block cleared in "
+        "between. Every master is placed at most once in a row, so every access point of a "
+        "master pin belongs to that one instance. Offset k puts the cell origin "
+        f"k x {setup['phase']:g} um to the right of a {TRACK_LAYER} track. The tracks come from "
+        "the platform's make_tracks.tcl, the routing layers are "
         f"{ROUTING_LAYERS} as the platform sets them, and pin_access runs without options, "
         "as global_route.tcl calls it.")
+    apart_text = (
+        f"In the rows apart, every cell is placed once and neighbours are at least "
+        f"{setup['gap']} sites apart, so no two instances share a track. initialize_floorplan "
+        f"puts row n of a block at y = n x {setup['row_height']:g} um, and the horizontal "
+        f"tracks of {' and '.join(ROW_LAYERS)} have a pitch of {setup['row_pitch']:g} um, so "
+        f"the row's y modulo {setup['row_pitch']:g} um, its y phase, takes {ROW_PHASES} values "
+        f"that repeat every {ROW_PHASES} rows. The cells apart are placed in rows 1 to "
+        f"{ROW_PHASES}, once in R0 and once in MX (flipped about the x axis), which covers every "
+        "offset at every y phase in both orientations. R0 and MX rows take turns in a block, "
+        f"so its R0 rows meet {ROW_PHASES // 2} of these y phases and its MX rows the others.")
+    sequences = [f"{' | '.join(sequence)} (abutted row {arrangement.split()[-1]})"
+                 for arrangement, sequence in setup["arrangements"].items()]
+    left_out = [f"{phase_list(phases)} in {orientation}"
+                for orientation, phases in setup["left_out"].items() if phases]
+    coverage = (f"every y phase except {' and '.join(left_out)}" if left_out
+                else "every y phase in both orientations")
+    abutted_text = (
+        "The abutted rows place the cells with no gap between them and a kit cell at each "
+        f"end: {' and '.join(sequences)}. Each kit cell has a signal pin within 0.2 um of the "
+        "edge it shares with our cell. At offset k the cell next to the left kit cell is at "
+        "offset k, so every cell of these rows meets all offsets over the runs. The R0 row is "
+        f"row k + 1 and the MX row is row k + 2, so the abutted rows meet {coverage}.")
     lines = [
         f"Generated by `{setup['command']}`, do not edit.",
         "",
         f"Commit {setup['commit']}, {state}, OpenROAD {setup['openroad']}.",
         *(f"Cell LEF {path}, sha256 {short_hash(path)}." for path in setup["lefs"]),
         "",
-        *textwrap.wrap(setup_text, WIDTH),
-        "",
     ]
+    for text in (run_text, apart_text, abutted_text):
+        lines += [*textwrap.wrap(text, WIDTH), ""]
 
     if errors:
         error_text = (
             "pin_access stopped with the errors below and wrote no access points in those "
-            "runs. It names only the first pin without access points in each instance, so "
+            "rows. It names only the first pin without access points in each instance, so "
             "the later pins of those instances were not examined.")
         lines += [*textwrap.wrap(error_text, WIDTH), ""]
         lines += [f"    {line}" for line in errors] + [""]
@@ -290,16 +487,32 @@ def format_report(setup, rows, errors):
     count_text = (
         "The router stops adding access points to a pin once it has three well separated "
         "ones, so three or more is healthy and fewer means that it ran out of candidates. "
-        f"On track counts the points whose x lies on a {TRACK_LAYER} track.")
+        f"On track counts the points whose x lies on a {TRACK_LAYER} track. pin_access works "
+        "out the access points of a cell on its own, once for each master, orientation and "
+        "track offset, so a cell in an abutted row has the points it would have apart. The "
+        "neighbours come in when the router picks one access pattern for each cell of the "
+        "row, and the check fails if a pin is left without one. The router does not refuse "
+        "a pattern whose vias conflict with a neighbour's, it only gives it a higher cost, "
+        "so such a conflict is not caught here. In the last table, a case is one pin at one "
+        "offset in one row.")
     lines += [*textwrap.wrap(count_text, WIDTH), ""]
-    table = [("cell", "offset", "pin", "access points", "on track")]
-    table += [(row["cell"], str(row["offset"]), row["pin"], str(row["points"]),
-               str(row["on_track"])) for row in rows]
-    lines += format_table(table)
 
-    lines += ["", "Least count per cell", ""]
-    summary = [("cell", "least access points", "pins at the least", "pins with none on track")]
-    for cell, least in least_counts(rows).items():
+    cells = setup["cells"]
+    phases = sorted({row["row_phase"] for row in rows if row["arrangement"] == "apart"})
+    for orientation in ORIENTATIONS:
+        lines += [f"Cells apart in {orientation} rows, access points/on track by y phase (um)", ""]
+        lines += apart_table(rows, orientation, cells, phases) + [""]
+
+    lines += ["Abutted rows, least access points over the offsets", ""]
+    lines += abutted_table(rows, setup["arrangements"]) + [""]
+
+    own = [row for row in rows if row["cell"] in cells]
+    lines += ["Least count per pin, over the offsets and y phases", ""]
+    lines += pin_table(own, cells) + [""]
+
+    lines += ["Least count per cell, over every row", ""]
+    summary = [("cell", "least access points", "cases at the least", "cases with none on track")]
+    for cell, least in least_counts(own).items():
         summary.append((cell, str(least["least"]), f"{least['at_least']} of {least['pins']}",
                         f"{least['off_track']} of {least['pins']}"))
     lines += format_table(summary)
@@ -307,11 +520,68 @@ def format_report(setup, rows, errors):
     failures = failed_pins(rows)
     lines.append("")
     if failures:
+        lines += [failure_line(row) for row in failures] + [""]
         lines.append(f"Result: FAIL, {len(failures)} signal pins have no access point "
                      "or no access pattern.")
     else:
         lines.append("Result: every signal pin has access points and an access pattern.")
     return "\n".join(lines) + "\n"
+
+
+def failure_line(row):
+    problem = "no access point" if row["points"] == 0 else "no access pattern"
+    return (f"{row['cell']} pin {row['pin']} has {problem} in the {row_label(row)} "
+            f"at offset {row['offset']}")
+
+
+def read_runs(arguments, statuses):
+    """Read the row results of every run, and raise the problems of all runs together."""
+    results = {}
+    problems = []
+    for offset, status in statuses.items():
+        folder = os.path.join(arguments.work, f"offset_{offset}")
+        if status:
+            problems.append(f"offset {offset} run exited with status {status}, "
+                            f"log {os.path.join(folder, LOG)}")
+            problems += [f"    {line}" for line in run_messages(folder)]
+            continue
+        for row in row_plan(offset):
+            try:
+                result = read_row_result(row_file(folder, row["name"]), offset, row)
+            except PinAccessError as error:
+                problems.append(str(error))
+                continue
+            results.setdefault(row["name"], {})[offset] = result
+    if problems:
+        raise PinAccessError("\n".join(problems))
+    return results
+
+
+def report_setup(arguments, commit, changes, plan, results):
+    first = {name: runs[0] for name, runs in results.items()}
+    apart = [row for row in plan if row["arrangement"] == "apart"]
+    phases = {first[row["name"]]["row_phase"] for row in apart}
+    step = min(phase for phase in phases if phase > 0)
+    abutted = [row for row in plan if row["arrangement"] != "apart"]
+    left_out = {}
+    for orientation in ORIENTATIONS:
+        met = {run["row_phase"] for row in abutted if row["orientation"] == orientation
+               for run in results[row["name"]].values()}
+        left_out[orientation] = phases - met
+    return {
+        "command": shlex.join(["python3", *sys.argv]),
+        "commit": commit,
+        "changes": changes,
+        "openroad": first[apart[0]["name"]]["openroad"],
+        "lefs": arguments.lefs,
+        "phase": first[apart[0]["name"]]["phase"],
+        "gap": min(run["gap"] for row in apart for run in results[row["name"]].values()),
+        "row_height": first[apart[0]["name"]]["row_y"] / apart[0]["number"],
+        "row_pitch": step * ROW_PHASES,
+        "cells": first[apart[0]["name"]]["pins"],
+        "arrangements": {row["arrangement"]: first[row["name"]]["cells"] for row in abutted},
+        "left_out": left_out,
+    }
 
 
 def main():
@@ -326,33 +596,12 @@ def main():
 
     # Runs
     statuses = run_offsets(arguments)
-    results = {}
-    problems = []
-    for offset, status in statuses.items():
-        folder = os.path.join(arguments.work, f"offset_{offset}")
-        if status:
-            problems.append(f"offset {offset} run exited with status {status}, "
-                            f"log {os.path.join(folder, LOG)}")
-            problems += [f"    {line}" for line in run_messages(folder)]
-            continue
-        try:
-            results[offset] = read_result(os.path.join(folder, RESULT), offset)
-        except PinAccessError as error:
-            problems.append(str(error))
-    if problems:
-        raise PinAccessError("\n".join(problems))
+    results = read_runs(arguments, statuses)
 
     # Report
-    rows, errors = collect(results)
-    setup = {
-        "command": shlex.join(["python3", *sys.argv]),
-        "commit": commit,
-        "changes": changes,
-        "openroad": results[0]["openroad"],
-        "lefs": arguments.lefs,
-        "phase": results[0]["phase"],
-        "gap": min(result["gap"] for result in results.values()),
-    }
+    plan = row_plan(0)
+    rows, errors = collect_rows(plan, results)
+    setup = report_setup(arguments, commit, changes, plan, results)
     report = format_report(setup, rows, errors)
     print(report, end="")
     if arguments.report:
@@ -362,9 +611,7 @@ def main():
     for line in errors:
         print(f"pin_access: {line}", file=sys.stderr)
     for row in failed_pins(rows):
-        problem = "no access point" if row["points"] == 0 else "no access pattern"
-        print(f"pin_access: {row['cell']} offset {row['offset']} pin {row['pin']} has {problem}",
-              file=sys.stderr)
+        print(f"pin_access: {failure_line(row)}", file=sys.stderr)
     return 1 if errors or failed_pins(rows) else 0
 
 
