@@ -42,7 +42,7 @@ build/extracted/done: $(GDS) $(SCHEMATICS) $(CONFIG)
 	signoff extract signoff/clsense.toml
 	touch $@
 
-build/lib/done: build/extracted/done $(CHARACTERISER) $(CONFIG) $(wildcard cells/*/timing.toml) $(wildcard lef/cl_*.lef)
+build/lib/done: build/extracted/done $(CHARACTERISER) $(CONFIG) cells/timing.toml $(wildcard cells/*/timing.toml) $(wildcard lef/cl_*.lef)
 	@start=$$(date +%s); $(PYTHON) -m clsense.characterise --jobs $(JOBS) --out build/lib; status=$$?; \
 	echo "time characterisation: $$(( $$(date +%s) - start )) s"; exit $$status
 	touch $@

@@ -4,10 +4,12 @@ Every cell is simulated on the netlist that `signoff extract` writes. For each
 cell and corner we write one deck per timing arc, which runs the whole slew and
 load grid in one ngspice process, one deck for the pin capacitances, one for the
 leakage states and one for each input whose toggling moves no output. A probe
-deck of each cell and corner runs first and sets how long the windows of the
-others are. The decks run in a pool of single-threaded ngspice processes, each in its own folder, and
-write their waveforms with wrdata. Delays, slews, charges and energies are
-measured here from those waveforms (clsense.measure).
+deck of each cell and corner runs first. It sets how long the windows of the
+others are and how fast their output edges will be, and ngspice's own error
+control then places the time steps. The decks run in a pool of single-threaded
+ngspice processes, each in its own folder, and write their waveforms with
+wrdata. Delays, slews, charges and energies are measured here from those
+waveforms (clsense.measure).
 """
 
 import argparse
@@ -25,17 +27,17 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from clsense import kit, liberty
-from clsense.measure import MeasureError, delay, integral, read_wrdata, settled, transition, value_at
+from clsense.measure import MeasureError, delay, read_wrdata, settled, transition, value_at
 
-# five of the kit's seven slew index points, in ns
-SLEWS = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]
+# five of the kit's seven slew index points, in ns, which the 1.2 V corners use
+KIT_SLEWS = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]
 SLEW_SHARE = 0.6            # the 20 to 80 % part of a straight ramp
-CAPACITANCE_SLEW = SLEWS[1]
+CAPACITANCE_SLEW = KIT_SLEWS[1]
 SUPPLIES = ("VDD", "VSS")
 LEAD = 0.1                  # ns before the first edge and after the last window
 SETTLE_TOLERANCE = 0.02     # share of the supply
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1"
 
 # Each edge gets 1 ns plus 40 ns for every pF of load before the next one starts, which
 # is about five output time constants of cl_drv_1 at the slow corner. An output that has
@@ -50,6 +52,19 @@ SETTLE_PER_PF = 40.0
 PROBE_SCALE = 64
 SETTLE_MARGIN = 1.25
 
+# ngspice's error control places the points of every edge, and each corner of an input
+# ramp is a breakpoint after which it starts again from a tenth of the ramp. An output
+# edge that starts in the middle of a slow ramp has no breakpoint, so the longest step
+# is an eighth of the fastest output transition that the probe expects at that load,
+# and at most a fiftieth of the window. trtol=1 in OPTIONS, tighter than ngspice's 7,
+# holds slews to a fraction of a picosecond at such steps. The probe knows no output
+# edge yet and only needs its settling to a quarter, so its step is half its input ramp.
+STEPS_PER_EDGE = 8
+PROBE_STEPS_PER_RAMP = 2
+WINDOW_STEPS = 50
+SHORTEST_STEP = 0.001       # ns
+LEAST_EDGE_POINTS = 4       # samples that a measured 20 to 80 % transition must hold
+
 
 class CharacterisationError(Exception):
     pass
@@ -62,6 +77,7 @@ class Corner:
     vdd: float
     temp: float
     libs: list = field(default_factory=list)
+    slews: list = field(default_factory=lambda: list(KIT_SLEWS))
 
 
 @dataclass
@@ -92,6 +108,13 @@ class Arc:
 
 
 @dataclass
+class Probe:
+    """The window factor of a cell at a corner, and the output transitions that it saw."""
+    scale: int
+    transitions: dict       # (arc label, when, load) to the faster edge's 20 to 80 % time, in ns
+
+
+@dataclass
 class Job:
     kind: str
     cell: CellView
@@ -100,10 +123,14 @@ class Job:
     arc: Arc = None
     pin: str = None
     side: dict = None
-    scale: int = 1
+    probe: Probe = None
     transients: int = 0
     seconds: float = 0.0
     result: dict = None
+
+    @property
+    def scale(self):
+        return self.probe.scale if self.probe else 1
 
 
 # Configuration
@@ -142,6 +169,27 @@ def read_configuration(path):
     if not cells:
         raise CharacterisationError(f"{path}: no [library] cells")
     return result, list(cells)
+
+
+def read_slew_index(path, corners):
+    """Sets each corner's input slew index from the library's timing view."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no library timing view")
+    with open(path, "rb") as stream:
+        index = tomllib.load(stream).get("slews", {})
+    names = {corner.name for corner in corners}
+    strangers = sorted(set(index) - names)
+    if strangers:
+        raise CharacterisationError(f"{path}: slews for {', '.join(strangers)}, which is no corner")
+    for corner in corners:
+        slews = index.get(corner.name)
+        if (not isinstance(slews, list) or len(slews) != len(KIT_SLEWS)
+                or not all(isinstance(slew, (int, float)) and slew > 0 for slew in slews)
+                or slews != sorted(set(slews))):
+            raise CharacterisationError(f"{path}: corner {corner.name} needs {len(KIT_SLEWS)} rising slews")
+        corner.slews = [float(slew) for slew in slews]
+    return corners
 
 
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([!&|^()]))")
@@ -297,7 +345,20 @@ def pwl_text(points):
     return " ".join(f"{moment * 1e-9:.6g} {level:.6g}" for moment, level in points)
 
 
-def deck_head(cell, corner, title, pdk_root, source="pwl(0 0 1e-9 0)"):
+def charge_node(source):
+    return f"charge_{source}"
+
+
+def integrator_lines(source):
+    # ngspice integrates the source's current into a 1 F capacitor by the same rule as every
+    # other charge in the circuit, so the charge that a load takes balances its C V2 at any
+    # step. A sum over the sampled current drifts from it by a few percent of the cell's own
+    # energy at the steps used here.
+    charge = charge_node(source)
+    return [f"f{charge} 0 {charge} {source} 1", f"c{charge} {charge} 0 1", f".ic v({charge})=0"]
+
+
+def deck_head(cell, corner, title, pdk_root, source="pwl(0 0 1e-9 0)", integrated=()):
     lines = [f"* {title}",
              f".lib {pdk_root}/ihp-sg13g2/{MODELS} mos_{corner.process}",
              f".temp {corner.temp:g}",
@@ -309,12 +370,15 @@ def deck_head(cell, corner, title, pdk_root, source="pwl(0 0 1e-9 0)"):
         lines.append(f"v{node(pin)} {node(pin)} 0 {source}")
     for output in cell.outputs:
         lines.append(f"cload_{node(output)} {node(output)} 0 1f")
+    for name in integrated:
+        lines += integrator_lines(name)
     lines.append(OPTIONS)
     return lines
 
 
 def control(lines, body):
-    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    # wrdata's default nine digits can print two close time points alike
+    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                     *body, "quit", ".endc", ".end", ""]
 
 
@@ -327,6 +391,24 @@ def edge_plan(slew, load, scale=1):
     ramp_time = slew / SLEW_SHARE
     window = ramp_time + settle_time(load, scale)
     return ramp_time, LEAD, window
+
+
+def time_step(expected, window, steps=STEPS_PER_EDGE):
+    """Longest step of a transient from the fastest edge expected in it, in ns."""
+    step = expected / steps
+    if step < SHORTEST_STEP:
+        raise CharacterisationError(f"an output transition of {expected:.4g} ns would need a step "
+                                    f"under the shortest, {SHORTEST_STEP} ns")
+    return min(step, window / WINDOW_STEPS)
+
+
+def expected_transition(job, load, arcs_in_deck):
+    """The fastest output transition that the probe saw for these arcs, at a load between its two, in ns."""
+    first, last = job.cell.loads[0], job.cell.loads[-1]
+    share = (load - first) / (last - first)
+    transitions = job.probe.transitions
+    return min(transitions[arc.label, arc.when, first] * (1 - share) + transitions[arc.label, arc.when, last] * share
+               for arc in arcs_in_deck)
 
 
 def transient_lines(sources, loads, stop, step, wave_file, vectors):
@@ -346,41 +428,41 @@ def fixed(points):
     return [(0.0, points[0][1]), (1.0, points[0][1])]
 
 
-def step_for(ramp_time, scale=1):
-    return scale * max(0.001, min(0.01, ramp_time / 20))
-
-
 def table_deck(job, pdk_root):
     cell, corner, arc = job.cell, job.corner, job.arc
     body = []
-    for i, slew in enumerate(SLEWS):
+    for i, slew in enumerate(corner.slews):
         for j, load in enumerate(cell.loads):
             ramp_time, start, window = edge_plan(slew, load, job.scale)
             sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in arc.side.items()}
             sources[arc.pin] = pulse(start, ramp_time, window, arc.positive, corner.vdd)
             loads = {output: load for output in cell.outputs}
-            vectors = [f"v({node(arc.pin)})", *(f"v({node(output)})" for output in cell.outputs), "i(vvdd)"]
-            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
-                                    f"point_{i}_{j}.txt", vectors)
+            vectors = [f"v({node(arc.pin)})", *(f"v({node(output)})" for output in cell.outputs),
+                       "i(vvdd)", f"v({charge_node('vvdd')})"]
+            step = time_step(expected_transition(job, load, [arc]), window)
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step, f"point_{i}_{j}.txt", vectors)
             job.transients += 1
     title = f"{cell.name} {arc.label} when {arc.when or 'always'} at {corner.name}"
-    return control(deck_head(cell, corner, title, pdk_root), body)
+    return control(deck_head(cell, corner, title, pdk_root, integrated=["vvdd"]), body)
 
 
 def capacitance_deck(job, pdk_root):
     cell, corner = job.cell, job.corner
     body = []
     ramp_time, start, window = edge_plan(CAPACITANCE_SLEW, cell.loads[0], job.scale)
+    step = time_step(expected_transition(job, cell.loads[0], arcs(cell)), window)
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
         for k, side in enumerate(states(others)):
             sources = {other: fixed([(0.0, corner.vdd * level)]) for other, level in side.items()}
             sources[pin] = pulse(start, ramp_time, window, True, corner.vdd)
             loads = {output: cell.loads[0] for output in cell.outputs}
-            body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
-                                    f"pin_{pin}_{k}.txt", [f"v({node(pin)})", f"i(v{node(pin)})"])
+            body += transient_lines(sources, loads, start + 2 * window + LEAD, step, f"pin_{pin}_{k}.txt",
+                                    [f"v({node(pin)})", f"v({charge_node('v' + node(pin))})"])
             job.transients += 1
-    return control(deck_head(cell, corner, f"{cell.name} pin capacitance at {corner.name}", pdk_root), body)
+    title = f"{cell.name} pin capacitance at {corner.name}"
+    integrated = [f"v{node(pin)}" for pin in cell.inputs]
+    return control(deck_head(cell, corner, title, pdk_root, integrated=integrated), body)
 
 
 def leakage_deck(job, pdk_root):
@@ -401,16 +483,17 @@ def leakage_deck(job, pdk_root):
 def quiet_deck(job, pdk_root):
     cell, corner = job.cell, job.corner
     body = []
-    for i, slew in enumerate(SLEWS):
+    for i, slew in enumerate(corner.slews):
         ramp_time, start, window = edge_plan(slew, cell.loads[0], job.scale)
         sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in job.side.items()}
         sources[job.pin] = pulse(start, ramp_time, window, True, corner.vdd)
         loads = {output: cell.loads[0] for output in cell.outputs}
-        body += transient_lines(sources, loads, start + 2 * window + LEAD, step_for(ramp_time, job.scale),
-                                f"quiet_{i}.txt", [f"v({node(job.pin)})", "i(vvdd)"])
+        step = time_step(expected_transition(job, cell.loads[0], arcs(cell)), window)
+        body += transient_lines(sources, loads, start + 2 * window + LEAD, step, f"quiet_{i}.txt",
+                                [f"v({node(job.pin)})", "i(vvdd)", f"v({charge_node('vvdd')})"])
         job.transients += 1
     title = f"{cell.name} {job.pin} moving no output at {corner.name}"
-    return control(deck_head(cell, corner, title, pdk_root), body)
+    return control(deck_head(cell, corner, title, pdk_root, integrated=["vvdd"]), body)
 
 
 def probe_points(cell):
@@ -421,11 +504,11 @@ def probe_deck(job, pdk_root):
     cell, corner = job.cell, job.corner
     body = []
     for k, (arc, load) in enumerate(probe_points(cell)):
-        ramp_time, start, window = edge_plan(SLEWS[-1], load, PROBE_SCALE)
+        ramp_time, start, window = edge_plan(corner.slews[-1], load, PROBE_SCALE)
         sources = {pin: fixed([(0.0, corner.vdd * level)]) for pin, level in arc.side.items()}
         sources[arc.pin] = pulse(start, ramp_time, window, arc.positive, corner.vdd)
         body += transient_lines(sources, {output: load for output in cell.outputs}, start + 2 * window + LEAD,
-                                step_for(ramp_time, PROBE_SCALE), f"probe_{k}.txt",
+                                time_step(ramp_time, window, PROBE_STEPS_PER_RAMP), f"probe_{k}.txt",
                                 [f"v({node(output)})" for output in cell.outputs])
         job.transients += 1
     return control(deck_head(cell, corner, f"{cell.name} settling probe at {corner.name}", pdk_root), body)
@@ -440,9 +523,10 @@ DECKS = {"probe": probe_deck, "table": table_deck, "capacitance": capacitance_de
 def edge_energy(wave, vdd, begin, end):
     """Energy drawn from VDD between begin and end, less the leakage at begin, in pJ."""
     times = wave.time
-    power = [-vdd * current for current in wave["i(vvdd)"]]
-    leakage = value_at(times, power, begin)
-    return (integral(times, power, begin, end) - leakage * (end - begin)) * 1e12
+    charge = wave[f"v({charge_node('vvdd')})"]
+    drawn = value_at(times, charge, begin) - value_at(times, charge, end)
+    leakage = -value_at(times, wave["i(vvdd)"], begin)
+    return vdd * (drawn - leakage * (end - begin)) * 1e12
 
 
 def settling_time(times, values, target, tolerance, begin, end):
@@ -461,12 +545,14 @@ def window_scale(settling, load):
 
 
 def measure_probe(job):
-    """The window factor of a cell at a corner, from the slowest settling of any output."""
+    """The window factor of a cell at a corner, from the slowest settling of any output, and the
+    faster transition of each arc's output at each probed load."""
     vdd = job.corner.vdd
     scale = 1
+    transitions = {}
     for k, (arc, load) in enumerate(probe_points(job.cell)):
         wave = read_wrdata(job.folder / f"probe_{k}.txt")
-        ramp_time, start, window = edge_plan(SLEWS[-1], load, PROBE_SCALE)
+        ramp_time, start, window = edge_plan(job.corner.slews[-1], load, PROBE_SCALE)
         edges = [(start, start + window), (start + window, start + 2 * window)]
         for output in job.cell.outputs:
             values = wave[f"v({node(output)})"]
@@ -481,15 +567,21 @@ def measure_probe(job):
                 except MeasureError as error:
                     raise MeasureError(f"{output} does not settle within the probe: {error}") from None
                 scale = max(scale, window_scale(settling * 1e9, load))
-    return scale
+                if output == arc.output:
+                    edge = transition(wave.time, values, vdd, after > before, begin * 1e-9) * 1e9
+                    key = (arc.label, arc.when, load)
+                    transitions[key] = min(edge, transitions.get(key, edge))
+        if (arc.label, arc.when, load) not in transitions:
+            raise MeasureError(f"{arc.output} does not switch in the probe of {arc.label} at {load:g} pF")
+    return Probe(scale, transitions)
 
 
 def measure_table(job):
     cell, corner, arc = job.cell, job.corner, job.arc
     vdd = corner.vdd
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
-    result = {name: [[None] * len(cell.loads) for _ in SLEWS] for name in names}
-    for i, slew in enumerate(SLEWS):
+    result = {name: [[None] * len(cell.loads) for _ in corner.slews] for name in names}
+    for i, slew in enumerate(corner.slews):
         for j, load in enumerate(cell.loads):
             wave = read_wrdata(job.folder / f"point_{i}_{j}.txt")
             ramp_time, start, window = edge_plan(slew, load, job.scale)
@@ -500,10 +592,12 @@ def measure_table(job):
             settled(times, response, vdd, SETTLE_TOLERANCE * vdd, middle)
             settled(times, response, 0.0, SETTLE_TOLERANCE * vdd, end)
             result["cell_rise"][i][j] = delay(times, stimulus, response, vdd, arc.positive, True, begin) * 1e9
-            result["rise_transition"][i][j] = transition(times, response, vdd, True, begin) * 1e9
+            result["rise_transition"][i][j] = transition(times, response, vdd, True, begin,
+                                                         least_points=LEAST_EDGE_POINTS) * 1e9
             result["cell_fall"][i][j] = delay(times, stimulus, response, vdd, not arc.positive, False,
                                               middle) * 1e9
-            result["fall_transition"][i][j] = transition(times, response, vdd, False, middle) * 1e9
+            result["fall_transition"][i][j] = transition(times, response, vdd, False, middle,
+                                                         least_points=LEAST_EDGE_POINTS) * 1e9
             result["rise_power"][i][j] = shared_energy(wave, cell, vdd, load, begin, middle)
             result["fall_power"][i][j] = shared_energy(wave, cell, vdd, load, middle, end)
     return result
@@ -542,12 +636,13 @@ def measure_capacitance(job):
         rises, falls = [], []
         for k, _ in enumerate(states(others)):
             wave = read_wrdata(job.folder / f"pin_{pin}_{k}.txt")
-            current = wave[f"i(v{node(pin)})"]
+            charge = [value_at(wave.time, wave[f"v({charge_node('v' + node(pin))})"], moment)
+                      for moment in (begin, middle, end)]
             settled(wave.time, wave[f"v({node(pin)})"], vdd, SETTLE_TOLERANCE * vdd, middle)
 
             # the source's current flows into its positive node, so charge delivered to the pin is negative
-            rises.append(-integral(wave.time, current, begin, middle) / vdd * 1e12)
-            falls.append(integral(wave.time, current, middle, end) / vdd * 1e12)
+            rises.append((charge[0] - charge[1]) / vdd * 1e12)
+            falls.append((charge[2] - charge[1]) / vdd * 1e12)
         if min(rises + falls) <= 0:
             raise CharacterisationError(f"{cell.name} {pin} at {corner.name}: a charge of zero or less")
         result[pin] = {"rise": rises, "fall": falls}
@@ -577,7 +672,7 @@ def measure_leakage(job, log_text):
 def measure_quiet(job):
     vdd = job.corner.vdd
     rises, falls = [], []
-    for i, slew in enumerate(SLEWS):
+    for i, slew in enumerate(job.corner.slews):
         wave = read_wrdata(job.folder / f"quiet_{i}.txt")
         ramp_time, start, window = edge_plan(slew, job.cell.loads[0], job.scale)
         begin, middle, end = start * 1e-9, (start + window) * 1e-9, (start + 2 * window) * 1e-9
@@ -643,21 +738,21 @@ def plan_probes(cells, corners, work):
             for corner in corners for cell in cells]
 
 
-def plan_jobs(cells, corners, work, scales):
+def plan_jobs(cells, corners, work, probes):
     jobs = []
     for corner in corners:
         for cell in cells:
             base = Path(work) / corner.name / cell.name
-            scale = scales[cell.name, corner.name]
+            probe = probes[cell.name, corner.name]
             for arc in arcs(cell):
                 folder = base / f"{arc.pin}_{arc.output}_{''.join(str(v) for v in arc.side.values())}"
-                jobs.append(Job("table", cell, corner, folder, arc=arc, scale=scale))
-            jobs.append(Job("capacitance", cell, corner, base / "capacitance", scale=scale))
+                jobs.append(Job("table", cell, corner, folder, arc=arc, probe=probe))
+            jobs.append(Job("capacitance", cell, corner, base / "capacitance", probe=probe))
             jobs.append(Job("leakage", cell, corner, base / "leakage"))
             for pin in cell.inputs:
                 for side in quiet_states(cell, pin):
                     folder = base / f"{pin}_quiet_{''.join(str(v) for v in side.values())}"
-                    jobs.append(Job("quiet", cell, corner, folder, pin=pin, side=side, scale=scale))
+                    jobs.append(Job("quiet", cell, corner, folder, pin=pin, side=side, probe=probe))
     return jobs
 
 
@@ -694,6 +789,26 @@ def capacitance_summary(rises, falls):
             "fall_capacitance_range": (min(falls), max(falls))}
 
 
+def largest_load(loads, tables, last_slew):
+    """The largest load, in pF, at which no output slew of the tables passes the last index point.
+
+    Each table is a list of rows over the loads, one row an input slew. Between grid loads a
+    timing tool interpolates, and the slowest slew at each load bounds every row's.
+    """
+    slowest = [max(row[j] for table in tables for row in table) for j in range(len(loads))]
+    if slowest[0] > last_slew:
+        raise CharacterisationError(f"an output slew of {slowest[0]:.4g} ns at the smallest load passes "
+                                    f"the last index point, {last_slew:.4g} ns")
+    for j in range(1, len(loads)):
+        if slowest[j] > last_slew:
+            share = (last_slew - slowest[j - 1]) / (slowest[j] - slowest[j - 1])
+            load = loads[j - 1] + share * (loads[j] - loads[j - 1])
+
+            # round down to 0.1 fF, so that the written figure stays inside
+            return max(loads[j - 1], math.floor(load * 1e4) / 1e4)
+    return loads[-1]
+
+
 def when_text(levels):
     return "&".join(name if level else f"!{name}" for name, level in levels.items())
 
@@ -715,10 +830,12 @@ def cell_lines(cell, corner, jobs):
                   f'      when : "{when_text(levels)}";', "    }"]
 
     for output, function in cell.outputs.items():
+        slews = [job.result[name] for job in tables if job.arc.output == output
+                 for name in ("rise_transition", "fall_transition")]
         lines += [f"    pin ({output}) {{", '      direction : "output";',
                   f'      function : "{function.replace(" ", "")}";',
                   f"      min_capacitance : {liberty.number(cell.loads[0])};",
-                  f"      max_capacitance : {liberty.number(cell.loads[-1])};"]
+                  f"      max_capacitance : {liberty.number(largest_load(cell.loads, slews, corner.slews[-1]))};"]
         for job in [job for job in tables if job.arc.output == output]:
             arc = job.arc
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";']
@@ -727,7 +844,7 @@ def cell_lines(cell, corner, jobs):
             lines += [f"        timing_sense : {'positive_unate' if arc.positive else 'negative_unate'};",
                       "        timing_type : combinational;"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += liberty.table_lines(name, "delay_template_5x5", SLEWS, job.result[name], cell.loads)
+                lines += liberty.table_lines(name, "delay_template_5x5", corner.slews, job.result[name], cell.loads)
             lines.append("      }")
         for job in [job for job in tables if job.arc.output == output]:
             arc = job.arc
@@ -735,14 +852,14 @@ def cell_lines(cell, corner, jobs):
             if arc.side:
                 lines.append(f'        when : "{arc.when}";')
             for name in ("rise_power", "fall_power"):
-                lines += liberty.table_lines(name, "power_template_5x5", SLEWS, job.result[name], cell.loads)
+                lines += liberty.table_lines(name, "power_template_5x5", corner.slews, job.result[name], cell.loads)
             lines.append("      }")
         lines.append("    }")
 
     for pin in cell.inputs:
         summary = capacitance_summary(capacitance[pin]["rise"], capacitance[pin]["fall"])
         lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                  f"      max_transition : {liberty.number(SLEWS[-1])};"]
+                  f"      max_transition : {liberty.number(corner.slews[-1])};"]
         lines += [f"      {name} : {liberty.number(summary[name])};"
                   for name in ("capacitance", "rise_capacitance", "fall_capacitance")]
         lines += [f"      {name} ({liberty.number(summary[name][0])}, {liberty.number(summary[name][1])});"
@@ -752,7 +869,7 @@ def cell_lines(cell, corner, jobs):
             if job.side:
                 lines.append(f'        when : "{when_text(job.side)}";')
             for name in ("rise_power", "fall_power"):
-                lines += liberty.table_lines(name, "passive_power_template_5", SLEWS, job.result[name])
+                lines += liberty.table_lines(name, "passive_power_template_5", corner.slews, job.result[name])
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
@@ -762,7 +879,7 @@ def cell_lines(cell, corner, jobs):
 def library_text(corner, cells, jobs, source):
     name = f"clsense_{corner.name}"
     lines = [f"/* Generated by python -m clsense.characterise from {source}; do not edit. */", ""]
-    lines += liberty.header_lines(name, corner, SLEWS, cells[0].loads)
+    lines += liberty.header_lines(name, corner, corner.slews, cells[0].loads)
     for cell in cells:
         lines += cell_lines(cell, corner, [job for job in jobs if job.cell is cell and job.corner is corner])
     lines.append("}")
@@ -790,6 +907,7 @@ def main(argv=None):
         if not pdk_root:
             raise CharacterisationError("PDK_ROOT is not set")
         corners, names = read_configuration(arguments.config)
+        read_slew_index(Path(arguments.cells_dir) / "timing.toml", corners)
         if arguments.corner:
             unknown = sorted(set(arguments.corner) - {corner.name for corner in corners})
             if unknown:
@@ -799,8 +917,8 @@ def main(argv=None):
         start = time.monotonic()
         probes = plan_probes(cells, corners, arguments.work)
         run_jobs(probes, max(1, min(arguments.jobs, len(probes))), pdk_root)
-        scales = {(probe.cell.name, probe.corner.name): probe.result for probe in probes}
-        jobs = plan_jobs(cells, corners, arguments.work, scales)
+        found = {(probe.cell.name, probe.corner.name): probe.result for probe in probes}
+        jobs = plan_jobs(cells, corners, arguments.work, found)
         workers = max(1, min(arguments.jobs, len(jobs)))
         run_jobs(jobs, workers, pdk_root)
         elapsed = time.monotonic() - start
@@ -815,7 +933,7 @@ def main(argv=None):
     for corner in corners:
         timed = [job for job in jobs if job.corner is corner and job.transients]
         count = sum(job.transients for job in timed)
-        windows = ", ".join(f"{name} {scale}" for (name, at), scale in scales.items() if at == corner.name)
+        windows = ", ".join(f"{name} {probe.scale}" for (name, at), probe in found.items() if at == corner.name)
         print(f"{corner.name}: {count} transients, {sum(job.seconds for job in timed) / count:.2f} s each, "
               f"window factor {windows}")
     transients = sum(job.transients for job in jobs)

@@ -1,4 +1,4 @@
-"""Threshold crossings, delays, slews and integrals on sampled waveforms.
+"""Threshold crossings, delays and slews on sampled waveforms.
 
 The characteriser reads the waveforms that ngspice writes with wrdata and
 measures them here, so that every figure of the Liberty files comes from code
@@ -94,11 +94,14 @@ def delay(times, stimulus, response, vdd, stimulus_rising, response_rising, star
     return effect - cause
 
 
-def transition(times, values, vdd, rising, start, lower=0.2, upper=0.8):
-    """Time between the lower and upper thresholds of one edge."""
+def transition(times, values, vdd, rising, start, lower=0.2, upper=0.8, least_points=0):
+    """Time between the lower and upper thresholds of one edge, which must hold least_points samples."""
     first, second = (lower, upper) if rising else (upper, lower)
     begin = crossing(times, values, first * vdd, rising, start)
     end = crossing(times, values, second * vdd, rising, begin)
+    points = sum(1 for moment in times if begin <= moment <= end)
+    if points < least_points:
+        raise MeasureError(f"the edge at {begin:.4g} s holds {points} samples, fewer than {least_points}")
     return end - begin
 
 
@@ -111,17 +114,6 @@ def value_at(times, values, moment):
             v0, v1 = values[index - 1], values[index]
             return v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
     return values[-1]
-
-
-def integral(times, values, begin, end):
-    """Trapezoidal integral of values from begin to end."""
-    if not times[0] <= begin < end <= times[-1]:
-        raise MeasureError(f"cannot integrate from {begin:.4g} to {end:.4g} s over a waveform "
-                           f"from {times[0]:.4g} to {times[-1]:.4g} s")
-    points = [(begin, value_at(times, values, begin))]
-    points += [(t, v) for t, v in zip(times, values) if begin < t < end]
-    points.append((end, value_at(times, values, end)))
-    return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
 def settled(times, values, target, tolerance, moment):

@@ -28,7 +28,7 @@ SIZE_WORD = re.compile(r"\b([wl])=([0-9.]+)u\b")
 
 # The delay runs use the characteriser's slew and load at the specify point, and a
 # window 32 times its nominal one, which covers the slow reduced corner.
-DELAY_SLEW = characterise.SLEWS[1]
+DELAY_SLEW = characterise.KIT_SLEWS[1]
 DELAY_SCALE = 32
 
 
@@ -208,7 +208,7 @@ def delay_deck(cell, corner, pdk_root):
         sources[arc.pin] = characterise.pulse(start, ramp_time, window, arc.positive, corner.vdd)
         body += characterise.transient_lines(
             sources, {output: load for output in cell.outputs}, start + 2 * window + characterise.LEAD,
-            characterise.step_for(ramp_time, DELAY_SCALE), f"arc_{number}.txt",
+            characterise.time_step(ramp_time, window), f"arc_{number}.txt",
             [f"v({characterise.node(arc.pin)})", f"v({characterise.node(arc.output)})"])
     title = f"{cell.name} clock delays at {corner.name}"
     return characterise.control(characterise.deck_head(cell, corner, title, pdk_root), body)

@@ -9,9 +9,10 @@ from pathlib import Path
 import pytest
 
 from clsense import characterise, liberty
-from clsense.characterise import (Arc, CellView, CharacterisationError, Corner, Job, arcs,
-                                  capacitance_summary, evaluate, measure_leakage, quiet_states,
-                                  read_cell, read_configuration, run_job, shared_energy)
+from clsense.characterise import (Arc, CellView, CharacterisationError, Corner, Job, Probe, arcs,
+                                  capacitance_summary, evaluate, largest_load, measure_leakage,
+                                  quiet_states, read_cell, read_configuration, read_slew_index, run_job,
+                                  shared_energy, time_step)
 from clsense.measure import MeasureError, Waveforms
 
 REPO = Path(__file__).resolve().parent.parent
@@ -105,6 +106,38 @@ def test_missing_configuration_fails(tmp_path):
         read_configuration(tmp_path / "absent.toml")
 
 
+def two_corners():
+    return [Corner("typ", "tt", 1.2, 25), Corner("slow", "ss", 0.7, -40)]
+
+
+def test_every_corner_takes_its_own_slew_index(tmp_path):
+    path = tmp_path / "timing.toml"
+    path.write_text("[slews]\ntyp = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]\nslow = [0.1, 0.4, 1.6, 6.4, 25.6]\n")
+    typical, slow = read_slew_index(path, two_corners())
+    assert typical.slews == characterise.KIT_SLEWS
+    assert slow.slews == [0.1, 0.4, 1.6, 6.4, 25.6]
+
+
+@pytest.mark.parametrize("text", [
+    "[slews]\ntyp = [0.0186, 0.0966, 0.3294, 1.263, 2.5074]\n",
+    "[slews]\ntyp = [0.1, 0.2, 0.3, 0.4, 0.5]\nslow = [0.1, 0.2, 0.3, 0.4, 0.5]\nfast = [0.1, 0.2, 0.3, 0.4, 0.5]\n",
+    "[slews]\ntyp = [0.1, 0.2, 0.3, 0.4]\nslow = [0.1, 0.2, 0.3, 0.4, 0.5]\n",
+    "[slews]\ntyp = [0.1, 0.2, 0.3, 0.5, 0.4]\nslow = [0.1, 0.2, 0.3, 0.4, 0.5]\n",
+    "[slews]\ntyp = [0.0, 0.2, 0.3, 0.4, 0.5]\nslow = [0.1, 0.2, 0.3, 0.4, 0.5]\n",
+    "[slews]\ntyp = [0.1, 0.2, 0.3, 0.4, \"0.5\"]\nslow = [0.1, 0.2, 0.3, 0.4, 0.5]\n",
+])
+def test_missing_unknown_or_garbled_slew_index_fails(tmp_path, text):
+    path = tmp_path / "timing.toml"
+    path.write_text(text)
+    with pytest.raises(CharacterisationError):
+        read_slew_index(path, two_corners())
+
+
+def test_missing_library_timing_view_fails(tmp_path):
+    with pytest.raises(CharacterisationError):
+        read_slew_index(tmp_path / "absent.toml", two_corners())
+
+
 # Cell views
 
 def cell_folder(tmp_path, timing, netlist=True, lef=True):
@@ -162,8 +195,9 @@ def test_capacitance_range_in_both_orders():
 
 
 def edge(x, x_n):
-    """One nanosecond edge whose supply current ramps from none to 2 mA, 1.2 pJ at 1.2 V."""
-    return Waveforms(["time", "v(x)", "v(x_n)", "i(vvdd)"], [[0.0, 1e-9], x, x_n, [0.0, -2e-3]], "edge")
+    """One nanosecond edge that draws 1 pC from VDD, 1.2 pJ at 1.2 V."""
+    return Waveforms(["time", "v(x)", "v(x_n)", "i(vvdd)", "v(charge_vvdd)"],
+                     [[0.0, 1e-9], x, x_n, [0.0, -2e-3], [0.0, -1e-12]], "edge")
 
 
 def test_energy_of_one_rising_output_less_its_load():
@@ -185,6 +219,18 @@ def test_energy_of_a_falling_output_keeps_the_whole_edge():
 def test_energy_with_no_switching_output_fails():
     with pytest.raises(MeasureError):
         shared_energy(edge([0.0, 0.4], [0.0, 0.0]), driver_view(), 1.2, 0.1, 0.0, 1e-9)
+
+
+def test_energy_less_the_leakage_at_the_start():
+    # 1 nA of leakage over the nanosecond is 1e-18 C, 1.2e-6 pJ at 1.2 V
+    wave = Waveforms(["time", "i(vvdd)", "v(charge_vvdd)"], [[0.0, 1e-9], [-1e-9, -1e-9], [0.0, -2e-18]], "leak")
+    assert characterise.edge_energy(wave, 1.2, 0.0, 1e-9) == pytest.approx(1.2e-6)
+
+
+def test_energy_without_the_charge_of_the_integrator_fails():
+    wave = Waveforms(["time", "i(vvdd)"], [[0.0, 1e-9], [0.0, -2e-3]], "edge")
+    with pytest.raises(MeasureError, match="no column"):
+        characterise.edge_energy(wave, 1.2, 0.0, 1e-9)
 
 
 def leakage_job():
@@ -239,7 +285,7 @@ def probe_job(tmp_path, time_constants):
     view = driver_view()
     job = Job("probe", view, TYPICAL, tmp_path)
     for k, (arc, load) in enumerate(characterise.probe_points(view)):
-        ramp_time, start, window = characterise.edge_plan(characterise.SLEWS[-1], load, characterise.PROBE_SCALE)
+        ramp_time, start, window = characterise.edge_plan(TYPICAL.slews[-1], load, characterise.PROBE_SCALE)
         tau = time_constants[k]
         times, active = [], []
         for step in range(4001):
@@ -265,7 +311,19 @@ def test_probe_takes_the_slowest_point_first_or_last(tmp_path):
     for slow, tau, scale in ((0, 5.0, 24), (points - 1, 10.0, 4)):
         taus = [0.05] * points
         taus[slow] = tau
-        assert characterise.measure_probe(probe_job(tmp_path, taus)) == scale
+        assert characterise.measure_probe(probe_job(tmp_path, taus)).scale == scale
+
+
+def test_probe_gives_each_arc_its_output_transition(tmp_path):
+    # an exponential edge takes ln(4) time constants from 20 to 80 %
+    view = driver_view()
+    points = characterise.probe_points(view)
+    taus = [0.5 if load == view.loads[0] else 0.05 for _, load in points]
+    probe = characterise.measure_probe(probe_job(tmp_path, taus))
+    for arc, load in points:
+        if load == view.loads[0]:
+            assert probe.transitions[arc.label, arc.when, load] == pytest.approx(0.5 * math.log(4), rel=0.01)
+    assert len(probe.transitions) == len(points)
 
 
 def test_probe_whose_output_never_settles_fails(tmp_path):
@@ -273,6 +331,83 @@ def test_probe_whose_output_never_settles_fails(tmp_path):
     job = probe_job(tmp_path, [0.05] * (points - 1) + [400.0])
     with pytest.raises(MeasureError, match="does not settle within the probe"):
         characterise.measure_probe(job)
+
+
+# Time step
+
+@pytest.mark.parametrize("expected, window, step", [
+    (0.008, 10.0, 0.001),       # just at the shortest step
+    (0.16, 1.0, 0.02),          # just at a fiftieth of the window
+    (0.1599, 1.0, 0.0199875),   # just inside it
+    (0.1601, 1.0, 0.02),        # just past it, so the window bounds the step
+])
+def test_step_just_inside_and_past_each_bound(expected, window, step):
+    assert time_step(expected, window) == pytest.approx(step)
+
+
+def test_edge_too_fast_for_the_shortest_step_fails():
+    with pytest.raises(CharacterisationError, match="under the shortest"):
+        time_step(0.0079, 10.0)
+
+
+def test_expected_transition_between_the_probed_loads_in_both_orders():
+    view = driver_view()
+    middle = (view.loads[0] + view.loads[-1]) / 2
+    for transitions in ([(0.05, 1.05), (0.1, 0.5)], [(0.1, 0.5), (0.05, 1.05)]):
+        job = Job("table", view, TYPICAL, Path("run"), probe=probe_of(view, transitions))
+        assert characterise.expected_transition(job, middle, arcs(view)) == pytest.approx(0.3)
+        assert characterise.expected_transition(job, view.loads[0], arcs(view)) == pytest.approx(0.05)
+
+
+def sparse_point(folder, corner):
+    """A table point of the driver whose X rises and falls between two neighbouring samples."""
+    ramp_time, start, window = characterise.edge_plan(corner.slews[0], 0.001)
+    moments = [0.0, start, start + ramp_time, start + ramp_time + 0.001, start + window,
+               start + window + ramp_time, start + window + ramp_time + 0.001, start + 2 * window + 0.1]
+    d = [0.0, 0.0, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0]
+    x = [0.0, 0.0, 0.0, 1.2, 1.2, 1.2, 0.0, 0.0]
+    rows = ["time v(d) v(x) v(x_n) i(vvdd) v(charge_vvdd)"]
+    rows += [f"{moment * 1e-9:.9e} {a:g} {b:g} 0 0 0" for moment, a, b in zip(moments, d, x)]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "point_0_0.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_table_point_with_too_few_samples_on_an_edge_fails(tmp_path):
+    view = driver_view()
+    arc = Arc("D", "X", True, {"CLK": 1})
+    job = Job("table", view, TYPICAL, tmp_path, arc=arc, probe=probe_of(view, [(0.05, 1.0)]))
+    sparse_point(tmp_path, TYPICAL)
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        characterise.measure_table(job)
+
+
+# Output slews against the slew index
+
+LOADS = [0.001, 0.01, 0.05, 0.1, 0.3]
+
+
+def slew_table(slowest):
+    """Five rows of output slews over LOADS, whose slowest row is the given one."""
+    return [[value * share for value in slowest] for share in (0.2, 0.4, 0.6, 0.8, 1.0)]
+
+
+@pytest.mark.parametrize("slowest, load", [
+    ([0.1, 0.3, 1.0, 1.5, 2.5], 0.3),           # just inside at the largest load
+    ([0.1, 0.3, 1.0, 1.5, 2.5001], 0.2999),     # just past it, cut by interpolation
+    ([0.1, 0.3, 1.0, 1.5, 3.5], 0.2),
+])
+def test_largest_load_keeps_every_slew_inside_the_index(slowest, load):
+    assert largest_load(LOADS, [slew_table(slowest)], 2.5) == pytest.approx(load)
+
+
+def test_largest_load_from_the_slower_table_in_both_orders():
+    fast, slow = slew_table([0.1, 0.3, 1.0, 1.5, 2.0]), slew_table([0.1, 0.3, 1.0, 1.5, 3.5])
+    assert largest_load(LOADS, [fast, slow], 2.5) == largest_load(LOADS, [slow, fast], 2.5) == pytest.approx(0.2)
+
+
+def test_slew_past_the_index_at_the_smallest_load_fails():
+    with pytest.raises(CharacterisationError, match="smallest load"):
+        largest_load(LOADS, [slew_table([2.5001, 3.0, 3.5, 4.0, 5.0])], 2.5)
 
 
 # Runs with a stand-in for ngspice
@@ -303,9 +438,20 @@ def test_failed_or_garbled_ngspice_run_fails(tmp_path, body):
         run_job(job, fake_kit(tmp_path), ngspice=fake_ngspice(tmp_path, body))
 
 
+def probe_of(view, transitions):
+    """A probe that saw these transitions, in ns, at the smallest and the largest load of every arc."""
+    found = {}
+    for k, arc in enumerate(arcs(view)):
+        first, last = transitions[k % len(transitions)]
+        found[arc.label, arc.when, view.loads[0]] = first
+        found[arc.label, arc.when, view.loads[-1]] = last
+    return Probe(1, found)
+
+
 def test_table_run_without_waveforms_fails(tmp_path):
     arc = Arc("D", "X", True, {"CLK": 1})
-    job = Job("table", driver_view(), TYPICAL, tmp_path / "run", arc=arc)
+    view = driver_view()
+    job = Job("table", view, TYPICAL, tmp_path / "run", arc=arc, probe=probe_of(view, [(0.05, 1.0)]))
     with pytest.raises(CharacterisationError, match="no waveform file"):
         run_job(job, fake_kit(tmp_path), ngspice=fake_ngspice(tmp_path, "true"))
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from clsense.measure import (MeasureError, crossing, delay, integral, read_wrdata, settled,
+from clsense.measure import (MeasureError, crossing, delay, read_wrdata, settled,
                              transition, value_at)
 
 VDD = 1.2
@@ -95,6 +95,15 @@ def test_fall_just_short_of_twenty_percent_fails():
         transition(times, values, VDD, False, 0.0)
 
 
+def test_transition_with_just_enough_samples_and_one_short():
+    # three samples (2, 3 and 4 ns) lie between the 20 and 80 % crossings
+    times = [k * NS for k in range(6)]
+    values = [0.0, 0.1, 0.3, 0.6, 0.9, 1.2]
+    assert transition(times, values, VDD, True, 0.0, least_points=3) > 0
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        transition(times, values, VDD, True, 0.0, least_points=4)
+
+
 def test_rise_that_starts_above_twenty_percent_fails():
     times, values = ramp(0.2 * NS, 0.5 * NS, 0.2 * VDD + 1e-4, VDD)
     with pytest.raises(MeasureError):
@@ -102,17 +111,6 @@ def test_rise_that_starts_above_twenty_percent_fails():
 
 
 # Integral and settling
-
-def test_integral_of_a_triangle():
-    times = [0.0, 1.0, 2.0]
-    assert integral(times, [0.0, 2.0, 0.0], 0.0, 2.0) == pytest.approx(2.0)
-    assert integral(times, [0.0, 2.0, 0.0], 0.5, 1.5) == pytest.approx(1.5)
-
-
-def test_integral_past_the_waveform_fails():
-    with pytest.raises(MeasureError):
-        integral([0.0, 1.0], [1.0, 1.0], 0.0, 1.5)
-
 
 def test_settled_at_the_limit_and_just_past_it():
     times = [0.0, 1.0]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from clsense import liberty
+from clsense import liberty, threshold
 from clsense.characterise import read_configuration
 from clsense.threshold import (Device, ThresholdError, constant_current, corner_name, extrapolated, highest,
                                reduced_supply, schematic_devices, slower_temperature, sweep_thresholds)
@@ -192,5 +192,6 @@ def test_study_delays_match_the_slow_reduced_liberty():
             pin = library.child("cell", cell).child("pin", output)
             timing = next(group for group in pin.children("timing") if group.attribute("related_pin") == "CLK")
             for edge in ("rise", "fall"):
-                _, _, rows = liberty.table(timing.child(f"cell_{edge}"))
-                assert rows[1][1] == pytest.approx(delays[f"{cell} CLK-{output} {edge}"], rel=0.02)
+                slews, loads, rows = liberty.table(timing.child(f"cell_{edge}"))
+                row = rows[slews.index(threshold.DELAY_SLEW)]
+                assert row[1] == pytest.approx(delays[f"{cell} CLK-{output} {edge}"], rel=0.02)

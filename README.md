@@ -18,21 +18,21 @@ The flow runs on a machine with the IHP SG13G2 PDK in `$PDK_ROOT`, Magic, KLayou
 | `make lib` | copies the rebuilt Liberty files over the committed ones after a deliberate change of a cell or of the characteriser |
 | `make vth` | runs the threshold study and copies its results over studies/vth/result.toml and studies/vth/thresholds.rst |
 | `make verilog` | writes the specify blocks of the committed Verilog models from the committed typical Liberty |
-| `make pin_access` | rewrites blocks/pin_access/report.txt, the router's access points of every pin at each site offset, from the committed LEF |
+| `make pin_access` | rewrites blocks/pin_access/report.txt, the router's access points of every pin at each site offset in R0 and MX rows and beside kit cells, from the committed LEF |
 | `make tech/row.json` | reads the row frame from sg13g2_stdcell again |
 
 CI runs `.ci/run`, which installs, builds and runs `make test` with an empty HOME, prints signoff/pending and the time of each step, and fails unless the verdict is PASS or OPEN.
 
 ## How a cell is made
 
-The schematic, cells/NAME/NAME.spice, is written directly and is the one source of device sizes. `python -m clsense.devices` has Magic draw each distinct device with the kit's generators. `python -m clsense.layout` places the devices in an NMOS and a PMOS strip after the cell's plan (cells/NAME/plan.py), draws the contacts, poly, Metal1 and the row frame from tech/row.json, checks the poly spacing of every net as it draws, and writes build/gds/NAME.gds. `python -m clsense.lef` writes the LEF abstract from that layout. GDS files are never committed. `signoff extract` writes the netlist of each layout to build/extracted/, and `python -m clsense.characterise` simulates those netlists with ngspice at every corner of the configuration and writes build/lib/clsense_CORNER.lib. It takes the output functions and the load grid of each cell from cells/NAME/timing.toml, and it prints the number of transients and the time that they took. `python -m clsense.verilog` writes the specify block of each Verilog model from the typical Liberty.
+The schematic, cells/NAME/NAME.spice, is written directly and is the one source of device sizes. `python -m clsense.devices` has Magic draw each distinct device with the kit's generators. `python -m clsense.layout` places the devices in an NMOS and a PMOS strip after the cell's plan (cells/NAME/plan.py), draws the contacts, poly, Metal1 and the row frame from tech/row.json, checks the poly spacing of every net as it draws, and writes build/gds/NAME.gds. `python -m clsense.lef` writes the LEF abstract from that layout. GDS files are never committed. `signoff extract` writes the netlist of each layout to build/extracted/, and `python -m clsense.characterise` simulates those netlists with ngspice at every corner of the configuration and writes build/lib/clsense_CORNER.lib. It takes the output functions and the load grid of each cell from cells/NAME/timing.toml and the input slew index of each corner from cells/timing.toml, and it prints the number of transients and the time that they took. After a change of the characteriser, `python -m clsense.compare lib/clsense_CORNER.lib build/lib/clsense_CORNER.lib` prints the largest difference of each kind of figure and fails if any delay or slew moved by more than 0.5 % or 0.5 ps, or any energy, capacitance or leakage by more than 1 %. `python -m clsense.verilog` writes the specify block of each Verilog model from the typical Liberty.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer, characteriser, Liberty reader, specify writer, threshold study) |
-| cells/NAME/ | schematic, placement plan, timing view and Verilog model of each cell |
+| clsense/ | the Python package (kit reader, device flow, layout generator, LEF writer, characteriser, Liberty reader and comparison, specify writer, threshold study) |
+| cells/NAME/ | schematic, placement plan, timing view and Verilog model of each cell, and in cells/timing.toml the slew index of each corner |
 | tech/ | the row frame read from the kit |
 | studies/ | the threshold study's settings and its generated results |
 | blocks/ | OpenROAD runs on the row cells: the pin-access check and the rowtest block |
