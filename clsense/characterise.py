@@ -55,13 +55,16 @@ SETTLE_MARGIN = 1.25
 # ngspice's error control places the points of every edge, and each corner of an input
 # ramp is a breakpoint after which it starts again from a tenth of the ramp. An output
 # edge that starts in the middle of a slow ramp has no breakpoint, so the longest step
-# is an eighth of the fastest output transition that the probe expects at that load,
-# and at most a fiftieth of the window. trtol=1 in OPTIONS, tighter than ngspice's 7,
-# holds slews to a fraction of a picosecond at such steps. The probe knows no output
-# edge yet and only needs its settling to a quarter, so its step is half its input ramp.
+# is an eighth of the fastest output transition that the probe expects at that load.
+# trtol=1 in OPTIONS, tighter than ngspice's 7, holds slews to a fraction of a
+# picosecond at such steps. The step is also at most a two-hundredth of the window,
+# because at a large load the next edge's energy depends on the tail of this one, whose
+# current at the window's end is taken as leakage over the whole next window. The probe
+# knows no output edge yet and only needs its settling to a quarter, so its step is half
+# its input ramp.
 STEPS_PER_EDGE = 8
 PROBE_STEPS_PER_RAMP = 2
-WINDOW_STEPS = 50
+WINDOW_STEPS = 200
 SHORTEST_STEP = 0.001       # ns
 LEAST_EDGE_POINTS = 4       # samples that a measured 20 to 80 % transition must hold
 

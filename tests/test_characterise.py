@@ -337,9 +337,9 @@ def test_probe_whose_output_never_settles_fails(tmp_path):
 
 @pytest.mark.parametrize("expected, window, step", [
     (0.008, 10.0, 0.001),       # just at the shortest step
-    (0.16, 1.0, 0.02),          # just at a fiftieth of the window
-    (0.1599, 1.0, 0.0199875),   # just inside it
-    (0.1601, 1.0, 0.02),        # just past it, so the window bounds the step
+    (0.04, 1.0, 0.005),         # just at a two-hundredth of the window
+    (0.0399, 1.0, 0.0049875),   # just inside it
+    (0.0401, 1.0, 0.005),       # just past it, so the window bounds the step
 ])
 def test_step_just_inside_and_past_each_bound(expected, window, step):
     assert time_step(expected, window) == pytest.approx(step)
