@@ -73,10 +73,10 @@ a threshold that the characterisation will set.
 The table below gives the clock arcs at the typical corner (tt, 1.2 V, 25 C),
 at an input slew of 96.6 ps and the second load of each cell's grid, which is
 where the specify delays of the Verilog models are taken. The figures are those
-of lib/clsense_typ_1p20V_25C.lib, written by ``make build`` and ``make lib`` and
-committed at ec64ac5. The kit pair's figures come from the kit's typical Liberty at
-the same point, CLK to X through sg13g2_and2 (pin B) and CLK to X_N through
-sg13g2_nor2b (pin B_N).
+of lib/clsense_typ_1p20V_25C.lib, written by ``make build`` and ``make lib``
+and committed at 2b1907f. The kit pair's figures come from the kit's typical
+Liberty at the same point, CLK to X through sg13g2_and2 (pin B) and CLK to X_N
+through sg13g2_nor2b (pin B_N).
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ CLK is high, an edge of D switches both rails, and each of the two arcs carries
 half of that edge's energy, so a power tool that sums the arcs counts it once.
 
 The clock arc from CLK to X at every corner, at the same slew and loads, is
-given below from the committed Liberty files of commit a0acfda. At the slow
+given below from the committed Liberty files of commit 2b1907f. At the slow
 reduced-supply corner the drivers are about seven times as slow as at the slow
 1.2 V corner.
 
@@ -156,14 +156,14 @@ reduced-supply corner the drivers are about seven times as slow as at the slow
      - 177, 125
      - 675
    * - typ_0p77V_25C
-     - 815, 498
+     - 816, 499
      - 56
      - 790, 520
      - 93
    * - slow_0p693V_m40C
-     - 2870, 1698
+     - 2871, 1699
      - 0.73
-     - 2740, 1757
+     - 2741, 1758
      - 1.27
 
 Device sizes (um, all at the minimum length of 0.13 um):
@@ -235,10 +235,15 @@ CLK are Metal1 pads on a gate contact, large enough for a Via1 landing with its
 spacing to the wires around them.
 
 Every signal pin of both drivers can be reached by the detailed router at each
-of the seven offsets of the 0.48 um sites against the 0.42 um Metal2 tracks.
-blocks/pin_access/report.txt lists the access points of each pin and names
-the run that made it. The fewest that any pin has is three, which is the
-number at which the router stops looking for more.
+of the seven offsets of the 0.48 um sites against the 0.42 um Metal2 tracks,
+in R0 and in MX rows at each of the eight y phases that a row takes against
+the 0.48 um Metal1 and Metal3 tracks, and abutted to each other and to kit
+cells on both sides. blocks/pin_access/report.txt lists the access points of
+each pin and names the run that made it. The fewest that any pin has, in
+every one of these arrangements, is three, which is the number at which the
+router stops looking for more. The check does not catch a via of one cell
+that conflicts with a neighbour's, because the router only gives such a
+pattern a higher cost, and it places no cell in rows one above the other.
 
 Characterisation
 ----------------
@@ -282,30 +287,165 @@ study (doc/studies/vth.rst) sets.
      - -40
      - slow at the reduced supply
 
-Delay and slew tables are 5 by 5, over five of the seven slew and load points
-of the kit's tables for the same drive, with the kit's thresholds (50 % for
-delay, 20 to 80 % for slew) and a straight input ramp. Pin capacitance is the
-charge that the input source delivers over one edge divided by the swing, at
-96.6 ps and the smallest load, averaged over the other input's states. Leakage
-is given for each input state and counts every source, so it includes the gate
-leakage of a high input.
+Delay and slew tables are 5 by 5, with the kit's thresholds (50 % for delay,
+20 to 80 % for slew) and a straight input ramp. The loads are five of the seven
+load points of the kit's tables for the same drive, and the input slews of each
+corner are given in cells/timing.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corners
+     - Input slews (ns)
+   * - typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C
+     - 0.0186, 0.0966, 0.3294, 1.263, 2.5074
+   * - typ_0p77V_25C
+     - 0.0186, 0.0966, 0.6408, 2.5074, 9.9738
+   * - slow_0p693V_m40C
+     - 0.0966, 0.6408, 2.5074, 9.9738, 39.8394
+
+The 1.2 V corners take five of the kit's seven points, so that our tables meet
+the kit's. At the reduced supply every cell is several times slower, and so is
+every net that a timing tool sees there, while the kit has no Liberty at that
+supply. The two reduced corners therefore continue the kit's series, in which
+each point is about twice the last, with wider steps between points, up past
+the slowest output slew of the corner.
+
+The max_capacitance of each output is the largest load at which none of its
+output slews, over every arc and input slew, passes the last slew point of the
+corner. It is found by linear interpolation between the grid loads and rounded
+down to 0.1 fF. A net that a cell drives within that limit therefore never
+makes a timing tool extrapolate in the cells that the net feeds, and a unit
+test checks every committed Liberty file for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cl_drv_1 X, X_N (pF)
+     - cl_drv_2 X, X_N (pF)
+     - slowest output slew (ns)
+   * - typ_1p20V_25C
+     - 0.2344, 0.2284
+     - 0.4696, 0.4578
+     - 3.22
+   * - slow_1p08V_125C
+     - 0.1500, 0.1457
+     - 0.3011, 0.2926
+     - 4.97
+   * - fast_1p32V_m40C
+     - 0.3, 0.3
+     - 0.6, 0.6
+     - 2.14
+   * - typ_0p77V_25C
+     - 0.3, 0.3
+     - 0.6, 0.6
+     - 9.73
+   * - slow_0p693V_m40C
+     - 0.3, 0.3
+     - 0.6, 0.6
+     - 34.7
+
+At 1.2 V the kit's own inputs accept no slower slew than the last point (their
+max_transition is 2.5074 ns), so the limit falls below the largest grid load at
+the typical and slow corners, as it would for a kit gate of the same drive. At
+the reduced supply we stretched the index rather than cut the limit. With the
+1.2 V index, the cut would have left cl_drv_1 about 20 fF at slow_0p693V_m40C,
+which is too little for a rail that feeds a group of columns, and with the
+stretched index both drivers keep their whole load grid at both reduced
+corners. The figures above are those of the Liberty files committed at
+2b1907f.
+
+Pin capacitance is the charge that the input source delivers over one edge
+divided by the swing, at 96.6 ps and the smallest load, averaged over the other
+input's states. Leakage is given for each input state and counts every source,
+so it includes the gate leakage of a high input.
 
 Each edge of a transient has a window of 1 ns plus 40 ns for every pF of load,
 and the output must have settled within 2 % of its rail at the window's end.
 Near threshold a cell is tens of times slower, so before the tables a probe of
 each cell and corner lets every arc switch at the largest slew, with the
-smallest and the largest load, in windows 64 times as long. The windows and the
-longest time step of that cell and corner are then stretched by the least
-whole factor that leaves a quarter more than the slowest settling that the
-probe saw. The characteriser prints the factors. They are 1 at the three 1.2 V
-corners, where the Liberty files are the same as without the probe.
+smallest and the largest load, in windows 64 times as long. The windows of that
+cell and corner are then stretched by the least whole factor that leaves a
+quarter more than the slowest settling that the probe saw. The characteriser
+prints the factors. They are 1 at the three 1.2 V corners.
 
-The slew index is the same at every corner. At the slow reduced-supply corner,
-however, the drivers' rising output slews pass its largest point (2.5 ns) from
-the second load on, and the falling ones from the third, so a timing tool that
-takes a rail's slew into the next cell extrapolates beyond the tables there.
-Neither a wider slew grid for the reduced corners nor a smaller
-max_capacitance has been chosen yet.
+ngspice chooses every time step itself, with trtol=1 in place of its default
+of 7. The longest step of a transient is an eighth of the faster output
+transition that the probe saw for that arc, interpolated between the probe's
+two loads, and at most a two-hundredth of the window. The input ramp needs no
+bound of its own, because each of its corners is a breakpoint after which
+ngspice starts again from a tenth of the ramp. The window bound is there for
+the energy at large loads. The characteriser takes the supply current at the
+start of a window as leakage over the whole window, and at a large load that
+current is still the tail of the previous edge, so a few percent of error in
+the tail moves the next edge's energy by tenths of a femtojoule. A point whose
+20 to 80 % transition holds fewer than four samples fails, and so does one
+whose expected edge would need a step under 1 ps. The charge drawn from VDD is
+integrated by ngspice itself, in a 1 F capacitor fed by a current-controlled
+source, rather than summed from the sampled current, and wrdata writes 13
+digits, since its default of nine can print two close time points alike.
+
+These steps were checked against the Liberty files committed at 24bd8b8, which
+were made with a fixed step of 1.55 to 10 ps, on the same slew index at every
+corner. For that run the characteriser of 2b1907f was given the 1.2 V points at
+the two reduced corners as well, in a clone whose cells/timing.toml was edited
+to match, and ``python -m clsense.compare`` compared each file with the
+committed one. A third set of files came from the characteriser of e4e92e9 with
+its step fixed at 1 ps (times the window factor, except at typ_0p77V_25C, where
+2 ps stopped ngspice with "timestep too small"), as a reference closer to the
+exact figures. The tolerances are those of the comparison, 0.5 % or 0.5 ps for
+delay and slew and 1 % for energy and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, largest change (ps)
+     - Slew, largest change (ps)
+     - Energy, largest change (fJ)
+     - Capacitance, largest change (%)
+     - Figures outside the tolerance
+   * - typ_1p20V_25C
+     - +0.23
+     - -0.59
+     - +0.021
+     - +0.08
+     - 13 of 1258
+   * - slow_1p08V_125C
+     - +0.26
+     - -0.72
+     - +0.025
+     - +0.10
+     - 19 of 1258
+   * - fast_1p32V_m40C
+     - +0.16
+     - -0.75
+     - +0.059
+     - +0.07
+     - 13 of 1258
+   * - typ_0p77V_25C
+     - +0.21
+     - -1.22
+     - +0.026
+     - +0.10
+     - 49 of 1258
+   * - slow_0p693V_m40C
+     - +0.45
+     - -1.46
+     - +0.011
+     - +0.13
+     - 13 of 1258
+
+Every delay, capacitance and leakage lies within its tolerance. The slews that
+lie outside it are all at the two smallest loads, most with slow inputs, where
+the committed files were themselves up to 1.58 ps (3.2 times the tolerance) off
+the 1 ps reference, while the new ones lie within 0.9 times the tolerance of it
+at every point. The energies that lie outside it are those of D moving no
+output and of edges at the two largest loads. All of them are smaller than 1 fJ
+in magnitude, except six of 1.0 to 1.3 fJ at typ_0p77V_25C, which change by up
+to 1.7 %. Against the 1 ps reference the new energies lie within 0.064 fJ, and
+within 1.4 % wherever they are 1 fJ or more.
 
 ``signoff`` simulates every CLK arc again, with the capacitances, leakages and
 energies. It does not simulate the arcs from D, because with the precharge
@@ -317,11 +457,15 @@ measure (delay and slew of both edges, and the supply energy of the rising
 edge), and the input capacitance of D with small-signal runs across the swing.
 
 The two drivers need 1170 transients, 234 at each corner, in 80 ngspice runs,
-of which 16 at each corner are the probe's. In ``HOME=$(mktemp -d) taskset -c
-2,3 bash .ci/run`` on a clean clone of commit a0acfda, so on 2 cores, they took
-318 s, 0.49 to 0.58 s a transient at each corner. A transient at the slow
-reduced-supply corner costs no more than one at 1.2 V, since its time step is
-stretched with its windows.
+of which 16 at each corner are the probe's. We timed the characteriser of
+e4e92e9 and that of 2b1907f one after the other on the same two cores of an
+otherwise idle 8-core machine, each as ``taskset -c 2,3 python -m
+clsense.characterise --jobs 2`` on the same extracted netlists. The first took
+668 s, 1.01 to 1.20 s a transient at each corner, and the second 184 s, 0.26 to
+0.35 s a transient, so the new steps are 3.6 times as fast. Each run wrote the
+Liberty files committed at its own commit, byte for byte. A transient at the
+reduced supply costs no more than one at 1.2 V, because its steps follow the
+slower edges there.
 
 Routed test block
 -----------------
