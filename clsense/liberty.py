@@ -9,6 +9,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from clsense.measure import MeasureError, value_at
+
 
 class LibertyError(Exception):
     pass
@@ -232,17 +234,6 @@ def header_lines(name, corner, slews, loads):
 
 # Checks
 
-def interpolated(values, index, point):
-    """A row of a table at a point inside its index, as a timing tool interpolates it."""
-    if not index[0] <= point <= index[-1]:
-        raise LibertyError(f"{point:g} lies outside the index {index[0]:g} to {index[-1]:g}")
-    for k in range(1, len(index)):
-        if point <= index[k]:
-            share = (point - index[k - 1]) / (index[k] - index[k - 1])
-            return values[k - 1] + share * (values[k] - values[k - 1])
-    return values[-1]
-
-
 def slews_past_index(library):
     """Output slews that pass the last input slew of their table at a load up to max_capacitance.
 
@@ -259,8 +250,12 @@ def slews_past_index(library):
                     if loads is None:
                         raise LibertyError(f"{cell.arguments[0]} {pin.arguments[0]}: a slew table without loads")
                     largest = loads[-1] if limit is None else numbers(limit)[0]
-                    worst = max(max([value for load, value in zip(loads, row) if load <= largest]
-                                    + [interpolated(row, loads, largest)]) for row in rows)
+                    try:
+                        worst = max(max([value for load, value in zip(loads, row) if load <= largest]
+                                        + [value_at(loads, row, largest)]) for row in rows)
+                    except MeasureError:
+                        raise LibertyError(f"{cell.arguments[0]} {pin.arguments[0]}: max_capacitance {largest:g} pF "
+                                           "lies outside the table's loads") from None
                     if worst > slews[-1] * (1 + 1e-6):
                         found.append(f"{cell.arguments[0]} {pin.arguments[0]} from {timing.attribute('related_pin')} "
                                      f"{group.kind}: {worst:g} ns at up to {largest:g} pF, past {slews[-1]:g} ns")

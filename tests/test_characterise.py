@@ -326,6 +326,14 @@ def test_probe_gives_each_arc_its_output_transition(tmp_path):
     assert len(probe.transitions) == len(points)
 
 
+def test_probe_whose_arc_output_never_switches_fails(tmp_path):
+    job = probe_job(tmp_path, [0.05] * len(characterise.probe_points(driver_view())))
+    flat = [line.split()[0] + " 0 0" for line in (tmp_path / "probe_0.txt").read_text().splitlines()[1:]]
+    (tmp_path / "probe_0.txt").write_text("\n".join(["time v(x) v(x_n)"] + flat) + "\n")
+    with pytest.raises(MeasureError, match="does not switch"):
+        characterise.measure_probe(job)
+
+
 def test_probe_whose_output_never_settles_fails(tmp_path):
     points = len(characterise.probe_points(driver_view()))
     job = probe_job(tmp_path, [0.05] * (points - 1) + [400.0])
