@@ -9,12 +9,13 @@ GENERATOR := clsense/layout.py clsense/spice.py clsense/layers.py tech/row.json
 CHARACTERISER := clsense/characterise.py clsense/measure.py clsense/liberty.py
 CONFIG := signoff/clsense.toml signoff/clsense.limits.toml
 STUDY := clsense/threshold.py studies/vth/study.toml
+SATIM := clsense/satim.py studies/satim/study.toml cells/cl_satim_1/plan.py cells/cl_satim_1/cl_satim_1.spice
 TYPICAL_LIB := lib/clsense_typ_1p20V_25C.lib
 BUILT_MODELS := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 JOBS ?= $(shell nproc)
 PIN_ACCESS := $(PYTHON) blocks/pin_access/pin_access.py
 
-.PHONY: all install build lef lib verilog vth pin_access pin_access_check unit signoff test clean
+.PHONY: all install build lef lib verilog vth satim pin_access pin_access_check unit signoff test clean
 .SECONDEXPANSION:
 
 all: install build
@@ -22,7 +23,7 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: $(GDS) $(BUILT_LEF) build/lib/done $(BUILT_MODELS) build/vth/done build/rowtest/done
+build: $(GDS) $(BUILT_LEF) build/lib/done $(BUILT_MODELS) build/vth/done build/satim/done build/rowtest/done
 
 tech/row.json: clsense/kit.py
 	$(PYTHON) -m clsense.kit --gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds --lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef --out $@
@@ -51,6 +52,16 @@ build/vth/done: build/extracted/done $(STUDY) $(CHARACTERISER) $(SCHEMATICS) $(w
 	$(PYTHON) -m clsense.threshold --jobs $(JOBS) --out build/vth
 	touch $@
 
+# The variants of cl_satim_1 share its devices, so build/devices serves them too.
+build/satim/extracted: $(SATIM) $(GENERATOR) build/devices/done
+	$(PYTHON) -m clsense.satim variants --out build/satim
+	signoff extract build/satim/extract.toml
+	touch $@
+
+build/satim/done: build/satim/extracted $(CHARACTERISER) $(CONFIG)
+	$(PYTHON) -m clsense.satim run --jobs $(JOBS) --out build/satim
+	touch $@
+
 build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) clsense/verilog.py clsense/liberty.py
 	$(PYTHON) -m clsense.verilog --lib $(TYPICAL_LIB) --out build/verilog $<
 
@@ -74,6 +85,10 @@ verilog: $(BUILT_MODELS)
 # Runs the threshold study and copies its results over the committed ones.
 vth: build/vth/done
 	cp build/vth/result.toml build/vth/thresholds.rst studies/vth/
+
+# Runs the satim legs study and copies its results over the committed ones. The plot stays in build/satim.
+satim: build/satim/done
+	cp build/satim/result.toml build/satim/legs.rst studies/satim/
 
 # Rewrites the committed pin-access report, after a change of the LEF.
 pin_access:

@@ -36,6 +36,7 @@ STRIP = 0.26
 WIRE = 0.16
 PSD_TO_GATE = 0.30
 GRID = 0.005
+EMPTY = "-"
 
 
 class PlanError(Exception):
@@ -61,7 +62,10 @@ class Region:
 
 
 class Strip:
-    """One row of devices: nets and devices alternate, '|' splits a region at a break."""
+    """One row of devices: nets and devices alternate, '|' splits a region at a break.
+
+    A device written as '-' leaves its column empty in this strip, and a net between two
+    empty columns is written as '-' too. The diffusion ends on either side of an empty column."""
 
     def __init__(self, kind, text, devices):
         self.kind = kind
@@ -86,6 +90,10 @@ class Strip:
                 pending = (token, token)
                 expect_net = False
             else:
+                if token == EMPTY:
+                    self.devices.append(None)
+                    expect_net = True
+                    continue
                 if token not in devices:
                     raise PlanError(f"{kind} strip: {token} is not in the schematic")
                 device = devices[token]
@@ -95,12 +103,25 @@ class Strip:
                 expect_net = True
         if expect_net:
             raise PlanError(f"{kind} strip must end with a net")
+        for index, region in enumerate(self.regions):
+            beside = [self.device(i) for i in (index - 1, index)]
+            if (region.left_net == EMPTY or region.right_net == EMPTY) != (beside == [None, None]):
+                raise PlanError(f"{kind} strip: region {index} must be '-' exactly where both "
+                                "of its columns are empty")
         for index, device in enumerate(self.devices):
+            if device is None:
+                continue
             left = self.regions[index].right_net
             right = self.regions[index + 1].left_net
             if {left, right} != {device.drain, device.source}:
                 raise PlanError(f"{device.name}: the strip puts it between {left} and {right}, "
                                 f"the schematic between {device.drain} and {device.source}")
+
+    def device(self, index):
+        """The device of a column, or None outside the strip and in an empty column."""
+        if 0 <= index < len(self.devices):
+            return self.devices[index]
+        return None
 
 
 class CellLayout:
@@ -147,24 +168,27 @@ class CellLayout:
         count = len(self.n_strip.devices)
         if len(self.p_strip.devices) != count or len(pitches) != count - 1:
             raise PlanError("both strips need one device a column and one pitch between columns")
-        placed = {device.name for device in self.n_strip.devices + self.p_strip.devices}
+        placed = {device.name for device in self.n_strip.devices + self.p_strip.devices if device}
         unplaced = set(devices) - placed
         if unplaced:
             raise PlanError(f"not placed: {', '.join(sorted(unplaced))}")
-        for n_device, p_device in zip(self.n_strip.devices, self.p_strip.devices):
-            if n_device.gate != p_device.gate:
+        for index, (n_device, p_device) in enumerate(zip(self.n_strip.devices, self.p_strip.devices)):
+            if n_device is None and p_device is None:
+                raise PlanError(f"column {index} is empty in both strips")
+            if n_device and p_device and n_device.gate != p_device.gate:
                 raise PlanError(f"{n_device.name} and {p_device.name} share a column but not a gate")
         self.bare = set(bare)
 
-        x = left + self.diffusion_end(self.n_strip.devices[0])
+        x = left + self.diffusion_end(self.column_device(0))
         self.columns = [x]
         for pitch in pitches:
             x += pitch
             self.columns.append(x)
         self.column_names = {}
-        for index, (n_device, p_device) in enumerate(zip(self.n_strip.devices, self.p_strip.devices)):
-            self.column_names[n_device.name] = index
-            self.column_names[p_device.name] = index
+        for index, pair in enumerate(zip(self.n_strip.devices, self.p_strip.devices)):
+            for device in pair:
+                if device is not None:
+                    self.column_names[device.name] = index
         lifted = self.span(lifted)
         dropped = self.span(dropped)
         self.n_bottoms = [self.n_bottom + (lift if index in lifted else 0.0) for index in range(count)]
@@ -172,9 +196,12 @@ class CellLayout:
 
         for strip in (self.n_strip, self.p_strip):
             for index, device in enumerate(strip.devices):
-                self.place_device(strip.kind, device, index)
+                if device is not None:
+                    self.place_device(strip.kind, device, index)
             self.draw_regions(strip)
         for index in range(count):
+            if None in (self.n_strip.devices[index], self.p_strip.devices[index]):
+                continue
             gate = self.n_strip.devices[index].gate
             self.add_poly(gate, box(self.columns[index] - self.n_strip.devices[index].length / 2,
                                     self.n_top(index) + GATE_ENDCAP,
@@ -189,6 +216,9 @@ class CellLayout:
             if name not in self.column_names:
                 raise PlanError(f"{name} is not a placed device")
         return range(self.column_names[first], self.column_names[last] + 1)
+
+    def column_device(self, index):
+        return self.n_strip.devices[index] or self.p_strip.devices[index]
 
     def diffusion_end(self, device):
         return device.length / 2 + CONTACT_TO_GATE + CONTACT + CONTACT_IN_ACTIV
@@ -223,7 +253,8 @@ class CellLayout:
 
     def activ_span(self, kind, index):
         """Height of region index: where the diffusions of the devices on either side overlap."""
-        neighbours = [i for i in (index - 1, index) if 0 <= i < len(self.columns)]
+        strip = self.n_strip if kind == "n" else self.p_strip
+        neighbours = [i for i in (index - 1, index) if strip.device(i) is not None]
         if kind == "n":
             return max(self.n_bottoms[i] for i in neighbours), min(self.n_top(i) for i in neighbours)
         return max(self.p_bottom(i) for i in neighbours), min(self.p_tops[i] for i in neighbours)
@@ -231,17 +262,17 @@ class CellLayout:
     def region_contacts(self, kind, index):
         """Contact centres (x) of region index: one for a joined region, two at a break."""
         strip = self.n_strip if kind == "n" else self.p_strip
-        count = len(self.columns)
         region = strip.regions[index]
         half = CONTACT_TO_GATE + CONTACT / 2
-        if index == 0:
-            device = strip.devices[0]
-            return [(region.right_net, self.columns[0] - device.length / 2 - half)]
-        if index == count:
-            device = strip.devices[-1]
-            return [(region.left_net, self.columns[-1] + device.length / 2 + half)]
-        left = self.columns[index - 1] + strip.devices[index - 1].length / 2
-        right = self.columns[index] - strip.devices[index].length / 2
+        left_device, right_device = strip.device(index - 1), strip.device(index)
+        if left_device is None and right_device is None:
+            return []
+        if left_device is None:
+            return [(region.right_net, self.columns[index] - right_device.length / 2 - half)]
+        if right_device is None:
+            return [(region.left_net, self.columns[index - 1] + left_device.length / 2 + half)]
+        left = self.columns[index - 1] + left_device.length / 2
+        right = self.columns[index] - right_device.length / 2
         if region.joined:
             return [(region.left_net, (left + right) / 2)]
         return [(region.left_net, left + half), (region.right_net, right - half)]
@@ -249,10 +280,13 @@ class CellLayout:
     def draw_regions(self, strip):
         kind = strip.kind
         rail_net = "VSS" if kind == "n" else "VDD"
-        count = len(self.columns)
         for index, region in enumerate(strip.regions):
+            if not self.region_contacts(kind, index):
+                continue
             y0, y1 = self.activ_span(kind, index)
-            if 0 < index < count:
+            if strip.device(index - 1) is None and index > 0:
+                self.check_diffusion_gap(strip, index)
+            if strip.device(index - 1) is not None and strip.device(index) is not None:
                 left = self.columns[index - 1] + self.diffusion_end(strip.devices[index - 1])
                 right = self.columns[index] - self.diffusion_end(strip.devices[index])
                 if region.joined and right > left:
@@ -289,6 +323,18 @@ class CellLayout:
                 self.rect(layers.METAL1, x - STRIP / 2, low, x + STRIP / 2, high, net)
                 self.strip_ends[(kind, index, net)] = (x, low, high)
 
+    def check_diffusion_gap(self, strip, index):
+        """The diffusion that starts at region index keeps the Activ space to the one before it."""
+        before = [i for i in range(index - 1) if strip.device(i) is not None]
+        if not before:
+            return
+        previous = before[-1]
+        gap = (self.columns[index] - self.diffusion_end(strip.device(index))
+               - self.columns[previous] - self.diffusion_end(strip.device(previous)))
+        if gap < ACTIV_SPACE - 1e-9:
+            raise PlanError(f"{strip.kind} strip: the diffusions beside empty column {index - 1} "
+                            "are closer than the Activ space")
+
     # channel wiring
     def x(self, device_name):
         return self.columns[self.column_names[device_name]]
@@ -324,13 +370,23 @@ class CellLayout:
         gate = self.subcircuit.devices[device]
         index = self.column_names[device]
         x = self.columns[index]
-        if not (self.n_top(index) + POLY_CONTACT_TO_ACTIV + CONTACT / 2 <= y + 1e-9
-                and y + CONTACT / 2 + POLY_CONTACT_TO_ACTIV <= self.p_bottom(index) + 1e-9):
+        n_device, p_device = self.n_strip.devices[index], self.p_strip.devices[index]
+        low = self.n_top(index) if n_device else self.n_bottom
+        high = self.p_bottom(index) if p_device else self.p_top
+        if not (low + POLY_CONTACT_TO_ACTIV + CONTACT / 2 <= y + 1e-9
+                and y + CONTACT / 2 + POLY_CONTACT_TO_ACTIV <= high + 1e-9):
             raise PlanError(f"{device}: a gate contact at y = {y} is too close to a diffusion")
         centre = x + dx
         pad = CONTACT / 2 + POLY_AROUND_CONTACT
-        self.add_poly(gate.gate, box(min(x - gate.length / 2, centre - pad), y - pad,
-                                     max(x + gate.length / 2, centre + pad), y + pad))
+        shapes = db.Region(box(min(x - gate.length / 2, centre - pad), y - pad,
+                               max(x + gate.length / 2, centre + pad), y + pad))
+        # A device alone in its column has no gate line across the channel, so one is drawn
+        # from its end to the contact.
+        if n_device is None:
+            shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.p_bottom(index) - GATE_ENDCAP))
+        if p_device is None:
+            shapes.insert(box(x - gate.length / 2, self.n_top(index) + GATE_ENDCAP, x + gate.length / 2, y))
+        self.add_poly(gate.gate, shapes)
         self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
         self.contact_pad(gate.gate, centre, y)
         return centre
@@ -375,6 +431,26 @@ class CellLayout:
                                   self.columns[index] + device.length / 2, high))
         self.add_poly(left.gate, shapes, field=True)
         return (low + high) / 2
+
+    def tie_below(self, first, last, x):
+        """Ties the gates from first to last to VSS on a poly bar under the NMOS strip.
+
+        The bar reaches a contact at x, whose Metal1 drops to the VSS rail. The plan lifts the
+        NMOS strip of those columns far enough for the contact to keep its space to them."""
+        length = self.subcircuit.devices[first].length
+        low = self.row["taps"]["substrate"]["upper_y"] + POLY_TO_ACTIV
+        pad = CONTACT / 2 + POLY_AROUND_CONTACT
+        y = low + pad
+        for name in (first, last):
+            index = self.column_names[name]
+            if self.n_bottoms[index] < y + CONTACT / 2 + POLY_CONTACT_TO_ACTIV - 1e-9:
+                raise PlanError(f"{name}: the NMOS strip must be lifted for a tie below it")
+        self.bridge_outside(first, last, low, low + length, "n")
+        self.add_poly(self.subcircuit.devices[first].gate,
+                      box(min(x - pad, self.x(first)), low, max(x + pad, self.x(last)), low + 2 * pad), field=True)
+        self.rect(layers.CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+        self.rect(layers.METAL1, x - STRIP / 2, self.row["rails"]["vss"]["lower_y"], x + STRIP / 2,
+                  y + CONTACT / 2 + METAL1_AROUND_CONTACT, "VSS")
 
     def jumper(self, net, start, end):
         """A poly jumper with a contact at each end, for a net that must pass under Metal1."""
@@ -499,11 +575,14 @@ def load_plan(path):
     return module
 
 
-def build(cell, cells_dir="cells", row_path="tech/row.json", device_dir="build/devices", out_dir="build/gds"):
+def build(cell, cells_dir="cells", row_path="tech/row.json", device_dir="build/devices", out_dir="build/gds",
+          plan_path=None, schematic=None):
     folder = Path(cells_dir) / cell
     row = json.loads(Path(row_path).read_text())
-    plan = load_plan(folder / "plan.py")
-    layout = CellLayout(cell, folder / f"{cell}.spice", row, device_dir, plan.SITES)
+    plan = load_plan(plan_path or folder / "plan.py")
+    schematic = schematic or folder / f"{cell}.spice"
+    sites = plan.SITES if hasattr(plan, "SITES") else plan.sites(read_subcircuit(schematic, cell), row)
+    layout = CellLayout(cell, schematic, row, device_dir, sites)
     layout.frame()
     plan.draw(layout)
     layout.finish()
@@ -516,11 +595,15 @@ def main(argv=None):
     parser.add_argument("--row", default="tech/row.json")
     parser.add_argument("--devices", default="build/devices")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--plan", help="a plan to draw every cell with, in place of its own")
+    parser.add_argument("--schematics", help="folder of the cells' schematics, in place of cells/NAME/")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     for cell in args.cells:
+        schematic = Path(args.schematics) / f"{cell}.spice" if args.schematics else None
         try:
-            build(cell, row_path=args.row, device_dir=args.devices, out_dir=args.out)
+            build(cell, row_path=args.row, device_dir=args.devices, out_dir=args.out,
+                  plan_path=args.plan, schematic=schematic)
         except PlanError as error:
             raise SystemExit(f"clsense.layout: {cell}: {error}")
         print(f"clsense.layout: {cell} written")
