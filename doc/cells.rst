@@ -192,12 +192,151 @@ Device sizes (um, all at the minimum length of 0.13 um):
      - 2 x 0.50
      - 2 x 0.84 (in series)
 
+Sense-enable timer
+------------------
+
+cl_satim_1 makes SAE for a group of logic cells from their REF rail, so SAE
+follows REF wherever REF lands in the routed block. A replica bit-line (rbl)
+is precharged through a PMOS while REF is low. When REF rises, one leg gated
+by REF discharges it, and the SAE buffer, an inverter of two fingers whose
+input is the detector, turns that fall into the rise of SAE. Three dummy legs
+with their gates at VSS load rbl like the legs of a column, and each of them
+delays SAE by one step. When REF falls, rbl is precharged again and SAE falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - REF
+     - input
+     - the reference rail, from a driver with D tied high
+   * - SAE
+     - output
+     - REF, delayed by the replica bit-line
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+The legs have the column's leg size, 0.60 um by 0.13 um, so the replica's
+current follows that of a column's leg at every corner. The buffer is sized
+for a fanout of eight amplifiers at about 6 fF of gate and wire each, which is
+46.8 fF, the second point of the load grid. The satim legs study
+(doc/studies/satim.rst) gives the delay for 1 to 8 dummy legs. Each leg adds
+2.4 ps at typ_1p20V_25C and 39 ps at slow_0p693V_m40C, and the delay is linear
+in the leg count within 0.22 of that step. The cell has three dummy legs,
+the most that leave it smaller than sg13g2_dlygate4sd3_1. That count is
+provisional until the sense bench shows when the slowest column's differential
+has passed the sense voltage.
+
+The detector is the buffer's own input, not a separate inverter. A separate
+detector would need a second inverter after it to keep the sense of SAE, and
+the two columns that they take would widen the cell by two sites at every leg
+count.
+Driven from a slowly falling input, the buffer fires SAE only after rbl has
+fallen well below its DC threshold, so each leg moves SAE by about 1.8 times as
+much as it moves rbl's crossing of that threshold.
+
+The precharge PMOS is 0.84 um wide, like the buffer's, although a narrower one
+would precharge rbl in time. At mos_ss and -40 C a 0.50 um PMOS has a threshold
+of 577 mV against 569 mV for 0.84 um, and the highest threshold of any device
+sets the reduced supply in the threshold study, which a 0.50 um device would
+have raised from 0.77 to 0.78 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Transistors
+     - Area (um2)
+     - Kit pair
+     - Pair area (um2)
+     - Ratio
+   * - cl_satim_1
+     - 8
+     - 9
+     - 14.515
+     - sg13g2_dlygate4sd3_1
+     - 16.330
+     - 0.889
+
+The table below gives REF to SAE at an input slew of 96.6 ps and a load of
+46.8 fF, from the Liberty files committed at d317a4a. The kit cell's figures
+come from its typical Liberty, interpolated to the same load as a timing tool
+does. sg13g2_dlygate4sd3_1 is a delay cell of about 0.5 ns, three times as
+slow as cl_satim_1, so the comparison is one of area only. The energy of a
+REF cycle is internal to the cell, without the C V2 of the load. The fall
+carries most of it, because rbl is charged again then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - REF to SAE, rise and fall (ps)
+     - SAE slew, rise and fall (ps)
+     - energy of a REF cycle (fJ)
+     - mean leakage (pW)
+   * - typ_1p20V_25C
+     - 172, 179
+     - 132, 116
+     - 15.9
+     - 149
+   * - slow_1p08V_125C
+     - 251, 269
+     - 204, 194
+     - 12.9
+     - 804
+   * - fast_1p32V_m40C
+     - 121, 126
+     - 85, 79
+     - 19.7
+     - 233
+   * - typ_0p77V_25C
+     - 480, 532
+     - 389, 415
+     - 6.7
+     - 50
+   * - slow_0p693V_m40C
+     - 1549, 1813
+     - 1298, 1576
+     - 5.5
+     - 0.45
+   * - sg13g2_dlygate4sd3_1 at typ_1p20V_25C
+     - 530, 538
+     - 204, 166
+     -
+     - 400
+
+The input capacitance of REF is 2.9 fF at typ_1p20V_25C. Device sizes (um,
+all at the minimum length of 0.13 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - NMOS
+     - PMOS
+   * - precharge
+     -
+     - 0.84
+   * - leg on REF
+     - 0.60
+     -
+   * - each dummy leg
+     - 0.60
+     -
+   * - SAE buffer
+     - 2 x 0.50
+     - 2 x 0.84
+
 Layout notes
 ------------
 
-Both drivers are drawn on Metal1, poly and contacts only, so they leave every
-vertical Metal2 track over them to the router, as the kit's cells do. Their
-LEFs hold no Metal2 and no Via1. The redraw kept both widths (9 and 12 sites),
+Every cell is drawn on Metal1, poly and contacts only, so it leaves every
+vertical Metal2 track over it to the router, as the kit's cells do. The LEFs
+hold no Metal2 and no Via1. The redraw kept both widths (9 and 12 sites),
 so the areas above are unchanged.
 
 Each output crosses the channel between the strips on Metal1, from its NMOS
@@ -234,14 +373,24 @@ cl_drv_2, whose short channel must still take the CLK contact. The inputs D and
 CLK are Metal1 pads on a gate contact, large enough for a Via1 landing with its
 spacing to the wires around them.
 
-Every signal pin of both drivers can be reached by the detailed router at each
+cl_satim_1 has more NMOS than PMOS devices, so its dummy legs stand in columns
+with no PMOS above them, and the PMOS strip ends beside the precharge device.
+The legs share their diffusion regions in one strip, and their gates reach VSS
+on a poly bar under the NMOS strip, through one contact whose Metal1 drops to
+the VSS rail. The strip of the legs is lifted by 0.11 um to give that contact
+its space to the diffusion. The channel carries rbl twice, low to join the
+drains of the legs and higher up to reach the buffer's gates, with the REF
+pad above both. The REF contact sits between the buffer's gate line and the
+leg's, so their pitch is 0.58 um against 0.51 um elsewhere.
+
+Every signal pin of every cell can be reached by the detailed router at each
 of the seven offsets of the 0.48 um sites against the 0.42 um Metal2 tracks,
 in R0 and in MX rows at each of the eight y phases that a row takes against
 the 0.48 um Metal1 and Metal3 tracks, and abutted to each other and to kit
-cells on both sides. blocks/pin_access/report.txt lists the access points of
-each pin and names the run that made it. The fewest that any pin has, in
-every one of these arrangements, is three, which is the number at which the
-router stops looking for more. The check does not catch a via of one cell
+cells on both sides, in the run of commit d317a4a. blocks/pin_access/report.txt
+lists the access points of each pin and names the run that made it. The fewest
+that any pin has, in every one of these arrangements, is three, which is the
+number at which the router stops looking for more. The check does not catch a via of one cell
 that conflicts with a neighbour's, because the router only gives such a
 pattern a higher cost, and it places no cell in rows one above the other.
 
@@ -456,6 +605,10 @@ simulates D to X_N of cl_drv_1 once more at one point with ngspice's own
 measure (delay and slew of both edges, and the supply energy of the rising
 edge), and the input capacitance of D with small-signal runs across the swing.
 
+cl_satim_1 has one combinational arc, from REF to SAE, and ``signoff``
+simulates it again like the CLK arcs of the drivers. Its precharge description
+is empty, because REF moves both ways while nothing else moves.
+
 The two drivers need 1170 transients, 234 at each corner, in 80 ngspice runs,
 of which 16 at each corner are the probe's. We timed the characteriser of
 e4e92e9 and that of 2b1907f one after the other on the same two cores of an
@@ -470,13 +623,14 @@ slower edges there.
 Routed test block
 -----------------
 
-blocks/rowtest is an OpenROAD-flow-scripts configuration that places both
-drivers between kit flip-flops and routes them with the kit's cells on the
+blocks/rowtest is an OpenROAD-flow-scripts configuration that places every
+row cell between kit flip-flops and routes them with the kit's cells on the
 ihp-sg13g2 platform, with our LEF, Liberty and GDS as additional files. Each
-driver's D comes from a flip-flop through a latch that is open while CLK is
-low, so D moves only in precharge. Each rail is held by a latch that is open
-while CLK is high and then taken by a flip-flop, because the rails return to
-zero when CLK falls.
+data driver's D comes from a flip-flop through a latch that is open while CLK
+is low, so D moves only in precharge. A third cl_drv_1, whose D is tied high
+by sg13g2_tiehi, makes REF for cl_satim_1, and its X_N is left open. Each rail
+and SAE are held by a latch that is open while CLK is high and then taken by a
+flip-flop, because they return to zero when CLK falls.
 
 Our cells are dont_use in every stage, so that the resizer cannot exchange
 cl_drv_1 and cl_drv_2, and dont_touch in every stage but clock tree synthesis,

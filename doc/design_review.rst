@@ -177,7 +177,9 @@ sites against 10), in the leakage of a 0.6 µm leg at ff, 1.32 V and 125 C
 (4 nA), or in how the replica tracks the driver delay across corners (SAE
 delay over literal delay 2.1 to 2.2). We expect one area miss. With three or
 more dummy legs cl_satim_1 will be larger than sg13g2_dlygate4sd3_1
-(16.330 µm²), and the area report will list it.
+(16.330 µm²), and the area report will list it. As built, cl_satim_1 has
+three dummy legs in 8 sites (14.515 µm²), and it would reach the kit cell's
+9 sites with four (doc/studies/satim.rst).
 
 Second review
 -------------
@@ -242,8 +244,9 @@ the parts involved is built.
        lightest (one cell on a short wire), and N of cl_satim_1 is taken from
        the worse of the two (sections Cells and Benches and studies).
      - Fixed in the plan, not built yet
-     - The sense row at both loads and every corner. Build order step 4
-       (cl_satim_1 and its legs study) and step 5 (the sense bench).
+     - The sense row at both loads and every corner, build order step 5.
+       cl_satim_1 and its legs study are built (doc/studies/satim.rst), and
+       its leg count stays provisional until the sense row sets it.
    * - 4
      - The StrongARM latch loses its pull-down when its input changes after
        the decision. With CLK held high after cl_sadff_1 has captured D = 1,
