@@ -58,7 +58,7 @@ build/satim/extracted: $(SATIM) $(GENERATOR) build/devices/done
 	signoff extract build/satim/extract.toml
 	touch $@
 
-build/satim/done: build/satim/extracted $(CHARACTERISER) $(CONFIG)
+build/satim/done: build/satim/extracted $(CHARACTERISER) $(CONFIG) cells/timing.toml
 	$(PYTHON) -m clsense.satim run --jobs $(JOBS) --out build/satim
 	touch $@
 

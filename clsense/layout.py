@@ -381,11 +381,21 @@ class CellLayout:
         shapes = db.Region(box(min(x - gate.length / 2, centre - pad), y - pad,
                                max(x + gate.length / 2, centre + pad), y + pad))
         # A device alone in its column has no gate line across the channel, so one is drawn
-        # from its end to the contact.
-        if n_device is None:
-            shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.p_bottom(index) - GATE_ENDCAP))
-        if p_device is None:
-            shapes.insert(box(x - gate.length / 2, self.n_top(index) + GATE_ENDCAP, x + gate.length / 2, y))
+        # from its end to the contact. Nothing else keeps that line and the contact clear of
+        # the diffusions of the neighbouring columns, so they are checked here.
+        if None in (n_device, p_device):
+            if n_device is None:
+                shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.p_bottom(index) - GATE_ENDCAP))
+            else:
+                shapes.insert(box(x - gate.length / 2, self.n_top(index) + GATE_ENDCAP, x + gate.length / 2, y))
+            activ = self.activ()
+            contact = db.Region(box(centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2))
+            if (contact.interacting(activ).count()
+                    or contact.separation_check(activ, um(POLY_CONTACT_TO_ACTIV)).count()):
+                raise PlanError(f"{device}: a gate contact at y = {y} is too close to a diffusion")
+            if shapes.interacting(activ).count() or shapes.separation_check(activ, um(POLY_TO_ACTIV)).count():
+                raise PlanError(f"{device}: its gate line to y = {y} is closer than {POLY_TO_ACTIV} um "
+                                "to a diffusion")
         self.add_poly(gate.gate, shapes)
         self.rect(layers.CONT, centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2)
         self.contact_pad(gate.gate, centre, y)

@@ -65,16 +65,20 @@ def read_study(path):
         raise SatimError(f"{path}: no study file")
     with open(path, "rb") as stream:
         study = tomllib.load(stream)
-    needed = ("cell", "legs", "corners", "slew", "load", "window", "longest_step", "residual_share",
+    needed = ("cell", "legs", "corners", "load", "window", "longest_step", "residual_share",
               "hand_corner", "hand_agreement")
     missing = [key for key in needed if key not in study]
     if missing:
         raise SatimError(f"{path}: no {', '.join(missing)}")
     legs = study["legs"]
-    if (not isinstance(legs, list) or len(legs) < 3 or not all(isinstance(n, int) and n > 0 for n in legs)
+    if (not isinstance(legs, list) or len(legs) < 3
+            or not all(isinstance(n, int) and not isinstance(n, bool) and n > 0 for n in legs)
             or legs != sorted(set(legs))):
-        raise SatimError(f"{path}: legs must be three or more rising counts from 1")
-    if study["hand_corner"] not in study["corners"]:
+        raise SatimError(f"{path}: legs must be three or more rising counts, each 1 or more")
+    corners = study["corners"]
+    if not isinstance(corners, list) or not corners or not all(isinstance(name, str) for name in corners):
+        raise SatimError(f"{path}: corners must be a list of corner names")
+    if study["hand_corner"] not in corners:
         raise SatimError(f"{path}: the hand corner {study['hand_corner']} is not one of the corners")
     return study
 
@@ -91,6 +95,8 @@ def variant_schematic(text, cell, legs):
         raise SatimError(f"a variant needs one or more dummy legs, not {legs!r}")
     name = variant_name(cell, legs)
     lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise SatimError(f"the schematic of {cell} continues a line, and a variant needs one line a device")
     body = lines[1:] if lines and lines[0].startswith("*") else lines
     out = [f"* {name}: {cell} with {legs} dummy legs, written by python -m clsense.satim"]
     pattern = None
@@ -104,10 +110,13 @@ def variant_schematic(text, cell, legs):
             out.append(" ".join([words[0], name] + words[2:]))
         elif words and words[0].lower() == ".ends":
             out.append(f"{words[0]} {name}")
-        elif words and words[0].startswith(DUMMY):
+        elif words and words[0].upper().startswith(DUMMY):
             if pattern is None:
                 pattern = words
                 out += [" ".join([f"{DUMMY}{number}"] + words[1:]) for number in range(1, legs + 1)]
+            elif words[1:] != pattern[1:]:
+                raise SatimError(f"the dummy legs of {cell} differ ({words[0]} and {pattern[0]}), "
+                                 "so a variant cannot repeat one of them")
         else:
             out.append(line)
     if not subcircuit:
@@ -162,8 +171,8 @@ def corner_head(corner, title, pdk_root, netlists):
 
 
 def delay_deck(study, corner, netlists, pdk_root):
-    """All variants on one REF ramp, each with the study's SAE load."""
-    ramp = study["slew"] / characterise.SLEW_SHARE
+    """All variants on one REF ramp at the corner's fastest slew, each with the study's SAE load."""
+    ramp = corner.slews[0] / characterise.SLEW_SHARE
     start = characterise.LEAD
     lines = corner_head(corner, f"{study['cell']} delay against dummy legs at {corner.name}", pdk_root,
                         netlists.values())
@@ -180,7 +189,7 @@ def delay_deck(study, corner, netlists, pdk_root):
     return characterise.control(lines, body)
 
 
-def measure_delays(study, corner, legs, folder):
+def measure_delays(corner, legs, folder):
     """REF to SAE delay of each variant, in ps, after checking that SAE has settled high."""
     try:
         wave = read_wrdata(Path(folder) / "delays.txt")
@@ -233,10 +242,17 @@ def fit_line(points):
 def exposed_netlist(text, name):
     """The extracted subcircuit with the replica bit-line added as its last port."""
     pattern = re.compile(rf"^(\.subckt\s+{re.escape(name)}\s.*)$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(text)
+    found = list(pattern.finditer(text))
     if len(found) != 1:
         raise SatimError(f"the extracted netlist holds no single .subckt {name}")
-    if not re.search(rf"\s{BIT_LINE}\s", text):
+    start = found[0].end()
+    end = re.compile(r"^\.ends\b", re.IGNORECASE | re.MULTILINE).search(text, start)
+    if end is None:
+        raise SatimError(f"the extracted netlist's .subckt {name} has no .ends")
+    body = text[start:end.start()]
+    if body.lstrip("\n").startswith("+"):
+        raise SatimError(f"the extracted netlist continues the .subckt line of {name}")
+    if not re.search(rf"\s{BIT_LINE}\s", body):
         raise SatimError(f"the extracted netlist of {name} has no net {BIT_LINE}")
     return pattern.sub(lambda match: f"{match.group(1)} {BIT_LINE}", text)
 
@@ -336,8 +352,9 @@ def hand_calculation(study, corner, netlists, work, pdk_root):
 
 # Study
 
-def corners_of(study, configuration):
+def corners_of(study, configuration, slews):
     corners, _ = characterise.read_configuration(configuration)
+    characterise.read_slew_index(slews, corners)
     by_name = {corner.name: corner for corner in corners}
     missing = [name for name in study["corners"] if name not in by_name]
     if missing:
@@ -345,8 +362,8 @@ def corners_of(study, configuration):
     return [by_name[name] for name in study["corners"]]
 
 
-def run_study(study, configuration, netlist_dir, work, workers, pdk_root):
-    corners = corners_of(study, configuration)
+def run_study(study, configuration, slews, netlist_dir, work, workers, pdk_root):
+    corners = corners_of(study, configuration, slews)
     netlists = {}
     for legs in study["legs"]:
         path = Path(netlist_dir) / f"{variant_name(study['cell'], legs)}.spice"
@@ -357,7 +374,7 @@ def run_study(study, configuration, netlist_dir, work, workers, pdk_root):
     def delays(corner):
         folder = Path(work) / corner.name
         characterise.run_ngspice(folder, delay_deck(study, corner, netlists, pdk_root), pdk_root)
-        return corner.name, measure_delays(study, corner, study["legs"], folder)
+        return corner.name, measure_delays(corner, study["legs"], folder)
 
     hand_corner = next(corner for corner in corners if corner.name == study["hand_corner"])
     tasks = [functools.partial(delays, corner) for corner in corners]
@@ -379,10 +396,11 @@ def agrees(study, outcome):
 def result_text(study, outcome, source):
     share = study["residual_share"]
     lines = [f"# Generated by python -m clsense.satim from {source}; do not edit.",
-             f'cell = "{study["cell"]}"', f"slew_ns = {study['slew']:g}", f"load_pf = {study['load']:g}", ""]
+             f'cell = "{study["cell"]}"', f"load_pf = {study['load']:g}", ""]
     for corner in outcome["corners"]:
         fit = outcome["fits"][corner.name]
         lines += [f'[corner."{corner.name}"]',
+                  f"slew_ns = {corner.slews[0]:g}",
                   f"ps_per_leg = {fit.slope:.3f}",
                   f"intercept_ps = {fit.intercept:.3f}",
                   f"largest_residual_ps = {fit.largest:.3f}",
@@ -419,8 +437,9 @@ def report_text(study, outcome, source):
     corners = [corner.name for corner in outcome["corners"]]
     lines = [f".. Generated by python -m clsense.satim from {source}; do not edit.", ""]
     rows = [[str(legs)] + [f"{outcome['delays'][name][legs]:.2f}" for name in corners] for legs in study["legs"]]
-    lines += list_table(f"REF to SAE delay (ps), REF slew {study['slew'] * 1000:g} ps, "
-                        f"SAE load {study['load'] * 1000:g} fF", ["dummy legs"] + corners, rows)
+    rows.append(["REF slew (ps)"] + [f"{corner.slews[0] * 1000:g}" for corner in outcome["corners"]])
+    lines += list_table(f"REF to SAE delay (ps), SAE load {study['load'] * 1000:g} fF",
+                        ["dummy legs"] + corners, rows)
     share = study["residual_share"]
     rows = []
     for name in corners:
@@ -490,6 +509,7 @@ def main(argv=None):
     parser.add_argument("command", choices=["variants", "run"])
     parser.add_argument("--study", default="studies/satim/study.toml")
     parser.add_argument("--config", default="signoff/clsense.toml")
+    parser.add_argument("--slews", default="cells/timing.toml")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--devices", default="build/devices")
     parser.add_argument("--out", default="build/satim")
@@ -505,8 +525,8 @@ def main(argv=None):
             return 0
         if not pdk_root:
             raise SatimError("PDK_ROOT is not set")
-        outcome = run_study(study, arguments.config, arguments.netlists, out / "runs", max(1, arguments.jobs),
-                            pdk_root)
+        outcome = run_study(study, arguments.config, arguments.slews, arguments.netlists, out / "runs",
+                            max(1, arguments.jobs), pdk_root)
         (out / "result.toml").write_text(result_text(study, outcome, arguments.study))
         (out / "legs.rst").write_text(report_text(study, outcome, arguments.study))
         (out / "legs.svg").write_text(plot_svg(study, outcome))

@@ -217,3 +217,117 @@ def test_jumper_with_ends_off_one_line_fails(devices):
     cell = inverter_nor(devices, pitches=(1.2, 0.51))
     with pytest.raises(PlanError, match="share an x or a y"):
         cell.jumper("Y", (1.0, 1.45), (1.2, 1.95))
+
+
+# Empty columns, lone gates and the VSS tie
+LEGS = "tests/cases/legs.spice"
+LEGS_N_ROW = "VSS XN0 Y XN1 VSS XN_DUMMY1 Y XN_DUMMY2 VSS"
+LEGS_P_ROW = "VDD XP0 Y - - - - - -"
+# XN0 and XN1 on either side of an empty NMOS column, which holds XP0
+GAP_N_ROW = "VSS XN0 Y - Y XN1 VSS XN_DUMMY1 Y XN_DUMMY2 VSS"
+GAP_P_ROW = "- - VDD XP0 Y - - - - - -"
+
+
+def legs_cell(devices, n_row=LEGS_N_ROW, p_row=LEGS_P_ROW, pitches=(0.51, 0.51, 0.51), lift=0.11):
+    cell = CellLayout("test_legs", LEGS, ROW, devices, sites=6)
+    cell.frame()
+    cell.place(n_row, p_row, pitches=list(pitches), left=0.2, lift=lift, lifted=("XN_DUMMY1", "XN_DUMMY2"))
+    return cell
+
+
+def test_strip_with_empty_columns():
+    devices = read_subcircuit(LEGS).devices
+    strip = Strip("p", LEGS_P_ROW, devices)
+    assert [device.name if device else None for device in strip.devices] == ["XP0", None, None, None]
+    assert strip.device(2) is None
+    assert [region.left_net for region in strip.regions] == ["VDD", "Y", "-", "-", "-"]
+    strip = Strip("n", "VSS XN0 Y - Y XN1 VSS", devices)
+    assert [device.name if device else None for device in strip.devices] == ["XN0", None, "XN1"]
+
+
+@pytest.mark.parametrize("row", [
+    "VDD XP0 - - -",
+    "- XP0 Y - -",
+    "VDD XP0 Y - Y - -",
+    "VDD XP0 Y - - - Y",
+])
+def test_misplaced_empty_regions_fail(row):
+    with pytest.raises(PlanError, match="exactly where both of its columns are empty"):
+        Strip("p", row, read_subcircuit(LEGS).devices)
+
+
+def test_a_column_empty_in_both_strips_fails(devices):
+    cell = CellLayout("test_inv", INVERTER, ROW, devices, sites=3)
+    with pytest.raises(PlanError, match="column 1 is empty in both strips"):
+        cell.place("VSS XN0 Y - -", "VDD XP0 Y - -", pitches=[0.51], left=0.2)
+
+
+def test_diffusions_beside_an_empty_column_keep_the_activ_space(devices):
+    cell = legs_cell(devices, GAP_N_ROW, GAP_P_ROW, pitches=(0.51, 0.51, 0.51, 0.51))
+    end = cell.diffusion_end(cell.subcircuit.devices["XN0"])
+    assert cell.x("XN1") - cell.x("XN0") - 2 * end == pytest.approx(0.21)
+    with pytest.raises(PlanError, match="beside empty column 1 are closer than the Activ space"):
+        legs_cell(devices, GAP_N_ROW, GAP_P_ROW, pitches=(0.51, 0.505, 0.51, 0.51))
+
+
+@pytest.mark.parametrize("n_row, p_row, device, y", [(LEGS_N_ROW, LEGS_P_ROW, "XN1", 1.70),
+                                                     (GAP_N_ROW, GAP_P_ROW, "XP0", 1.90)])
+def test_gate_of_a_lone_device_runs_from_its_end_to_the_contact(devices, n_row, p_row, device, y):
+    # The device's own poly ends 0.18 um past its diffusion, well short of the contact, so
+    # only the drawn gate line can join the two.
+    columns = len(n_row.split()) // 2
+    cell = legs_cell(devices, n_row, p_row, pitches=[0.51] * (columns - 1))
+    x = cell.gate(device, y)
+    assert x == pytest.approx(cell.x(device))
+
+    width = cell.subcircuit.devices[device].width
+    if device.startswith("XN"):
+        channel, low, high = cell.n_bottom + width / 2, cell.n_bottom - 0.18, y + 0.15
+    else:
+        channel, low, high = cell.p_top - width / 2, y - 0.15, cell.p_top + 0.18
+    pieces = [polygon for polygon in poly_shapes(cell).each() if polygon.inside(db.Point(um(x), um(y)))]
+    assert len(pieces) == 1
+    assert pieces[0].inside(db.Point(um(x), um(channel)))
+    assert (pieces[0].bbox().bottom, pieces[0].bbox().top) == (um(low), um(high))
+
+
+def test_lone_gate_contact_beside_the_next_column_s_diffusion_fails(devices):
+    cell = legs_cell(devices)
+    x, y = cell.x("XN1"), cell.p_top - 0.42
+    contact = db.Region(db.Box(um(x - 0.08), um(y - 0.08), um(x + 0.08), um(y + 0.08)))
+    assert contact.separation_check(cell.activ(), um(0.14)).count() > 0
+    with pytest.raises(PlanError):
+        cell.gate("XN1", y)
+
+
+@pytest.mark.parametrize("lift", [0.0, 0.105])
+def test_tie_below_a_strip_not_lifted_enough_fails(devices, lift):
+    cell = legs_cell(devices, lift=lift)
+    with pytest.raises(PlanError, match="XN_DUMMY1: the NMOS strip must be lifted"):
+        cell.tie_below("XN_DUMMY1", "XN_DUMMY2", cell.contact_x("n", 4))
+
+
+def test_tie_below_reaches_the_vss_rail(devices):
+    cell = legs_cell(devices, lift=0.11)
+    x = cell.contact_x("n", 4)
+    cell.tie_below("XN_DUMMY1", "XN_DUMMY2", x)
+
+    # contact in the middle of its poly pad, which starts 0.07 um over the substrate tap
+    y = 0.15 + 0.07 + 0.15
+    centre = db.Point(um(x), um(y))
+    contacts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layers.CONT)))
+    assert [polygon.bbox() for polygon in contacts.each() if polygon.inside(centre)] == [
+        db.Box(um(x - 0.08), um(y - 0.08), um(x + 0.08), um(y + 0.08))]
+
+    poly = [polygon for polygon in poly_shapes(cell).each() if polygon.inside(centre)]
+    assert len(poly) == 1
+    for name in ("XN_DUMMY1", "XN_DUMMY2"):
+        assert poly[0].inside(db.Point(um(cell.x(name)), um(cell.n_bottoms[cell.column_names[name]] + 0.25)))
+
+    metal1 = db.Region()
+    for shape in cell.nets["VSS"]:
+        metal1.insert(shape)
+    pieces = [polygon for polygon in metal1.merged().each() if polygon.inside(centre)]
+    assert len(pieces) == 1
+    assert pieces[0].inside(db.Point(um(x), 0))
+    assert pieces[0].bbox().bottom == um(ROW["rails"]["vss"]["lower_y"])

@@ -22,9 +22,9 @@ build/satim.
 
 ``python -m clsense.satim run`` drives all eight extracted variants from one
 REF ramp in one ngspice run at each of the four corners below. REF rises at
-18.6 ps (20 to 80 %), the kit's fastest slew, so that the step of each leg is
-the replica's own and not the time that the leg takes to turn on along a slow
-ramp. Each SAE drives 46.8 fF, the stated fanout of eight amplifiers at about
+the first slew of the corner's index, 18.6 ps (20 to 80 %) and 96.6 ps at
+slow_0p693V_m40C, so that the step of each leg is the replica's own and not
+the time that the leg takes to turn on along a slow ramp. Each SAE drives 46.8 fF, the stated fanout of eight amplifiers at about
 6 fF of gate and wire each. The delay is taken between the 50 % points of REF
 and SAE, and a least-squares line is fitted to the eight delays of each
 corner. We call the delay linear in the leg count when no delay lies further

@@ -1,0 +1,9 @@
+* cl_satim_1 without its dummy legs, which the satim variants need
+.subckt cl_satim_1 REF SAE VDD VSS
+XP_PRE rbl REF VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+XN_LEG rbl REF VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XN_SAE1 SAE rbl VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XN_SAE2 SAE rbl VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XP_SAE1 SAE rbl VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+XP_SAE2 SAE rbl VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+.ends cl_satim_1
