@@ -22,6 +22,7 @@ from pathlib import Path
 from clsense import characterise, layout
 from clsense.characterise import CharacterisationError
 from clsense.measure import MeasureError, crossing, delay, read_wrdata, settled
+from clsense.threshold import list_table
 
 DUMMY = "XN_DUMMY"
 BIT_LINE = "rbl"
@@ -423,14 +424,6 @@ def result_text(study, outcome, source):
               f"sae_over_line = {outcome['fits'][study['hand_corner']].slope / line:.3f}",
               ""]
     return "\n".join(lines)
-
-
-def list_table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def report_text(study, outcome, source):
