@@ -492,8 +492,9 @@ def plot_svg(study, outcome):
     total_width, total_height = 2 * (width + margin) + margin, 2 * (height + margin) + 40
     return "\n".join([f'<svg xmlns="http://www.w3.org/2000/svg" width="{total_width}" height="{total_height}" '
                       'font-family="sans-serif" font-size="11">',
+                      '<rect width="100%" height="100%" fill="white"/>',
                       f'<text x="{total_width / 2}" y="{total_height - 8}" text-anchor="middle">'
-                      'dummy legs; REF to SAE delay in ps</text>',
+                      'REF to SAE delay (ps) against dummy legs</text>',
                       *panels, "</svg>", ""])
 
 
