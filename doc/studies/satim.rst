@@ -42,7 +42,7 @@ Results
 -------
 
 The tables below are studies/satim/legs.rst as ``make satim`` wrote it at
-commit d317a4a. It is included here unchanged.
+commit 60718f7. It is included here unchanged.
 
 .. include:: ../../studies/satim/legs.rst
 
