@@ -230,6 +230,9 @@ the most that leave it smaller than sg13g2_dlygate4sd3_1. That count is
 provisional until the sense bench shows when the slowest column's differential
 has passed the sense voltage.
 
+The area below is that of ``signoff run signoff/clsense.toml`` at commit
+8b1d3d5.
+
 The detector is the buffer's own input, not a separate inverter. A separate
 detector would need a second inverter after it to keep the sense of SAE, and
 the two columns that they take would widen the cell by two sites at every leg

@@ -46,6 +46,11 @@ commit 60718f7. It is included here unchanged.
 
 .. include:: ../../studies/satim/legs.rst
 
+.. figure:: ../../build/satim/legs.svg
+
+   REF to SAE delay against dummy legs at each corner, with the fitted line.
+   ``make`` draws it into build/satim, and it is not committed.
+
 The delay is linear at every corner, with the largest residual at 0.20 to 0.22
 of the delay per leg. The steps alternate between a long and a short one (3.1
 and 1.6 ps at typ_1p20V_25C). The legs share their diffusion regions in one
