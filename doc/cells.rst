@@ -230,9 +230,6 @@ the most that leave it smaller than sg13g2_dlygate4sd3_1. That count is
 provisional until the sense bench shows when the slowest column's differential
 has passed the sense voltage.
 
-The area below is that of ``signoff run signoff/clsense.toml`` at commit
-8b1d3d5.
-
 The detector is the buffer's own input, not a separate inverter. A separate
 detector would need a second inverter after it to keep the sense of SAE, and
 the two columns that they take would widen the cell by two sites at every leg
@@ -246,6 +243,9 @@ would precharge rbl in time. At mos_ss and -40 C a 0.50 um PMOS has a threshold
 of 577 mV against 569 mV for 0.84 um, and the highest threshold of any device
 sets the reduced supply in the threshold study, which a 0.50 um device would
 have raised from 0.77 to 0.78 V.
+
+The area below is that of ``signoff run signoff/clsense.toml`` at commit
+8b1d3d5.
 
 .. list-table::
    :header-rows: 1
