@@ -233,16 +233,16 @@ has passed the sense voltage.
 The detector is the buffer's own input, not a separate inverter. A separate
 detector would need a second inverter after it to keep the sense of SAE, and
 the two columns that they take would widen the cell by two sites at every leg
-count.
-Driven from a slowly falling input, the buffer fires SAE only after rbl has
-fallen well below its DC threshold, so each leg moves SAE by about 1.8 times as
-much as it moves rbl's crossing of that threshold.
+count. Driven from a slowly falling input, the buffer fires SAE only after rbl
+has fallen well below its DC threshold, so each leg moves SAE by about 1.8
+times as much as it moves rbl's crossing of that threshold.
 
 The precharge PMOS is 0.84 um wide, like the buffer's, although a narrower one
-would precharge rbl in time. At mos_ss and -40 C a 0.50 um PMOS has a threshold
-of 577 mV against 569 mV for 0.84 um, and the highest threshold of any device
-sets the reduced supply in the threshold study, which a 0.50 um device would
-have raised from 0.77 to 0.78 V.
+would precharge rbl in time. The highest threshold of any device in the cells
+sets the reduced supply in the threshold study. A run of ``python -m
+clsense.threshold`` on the schematics of d317a4a with a 0.50 um precharge PMOS
+found 577 mV for that device at mos_ss and -40 C, against 569 mV for 0.84 um,
+which would have raised the reduced supply from 0.77 to 0.78 V.
 
 The area below is that of ``signoff run signoff/clsense.toml`` at commit
 8b1d3d5.
