@@ -9,7 +9,7 @@ import pytest
 
 from clsense import liberty
 from clsense.characterise import Corner
-from clsense.satim import (DUMMY, Fit, SatimError, detector_threshold, exposed_netlist, fit_line,
+from clsense.satim import (DUMMY, Fit, SatimError, agrees, detector_threshold, exposed_netlist, fit_line,
                            harmonic_current, measure_delays, read_study, variant_schematic)
 from clsense.spice import read_subcircuit
 
@@ -302,6 +302,25 @@ def test_garbled_delays_file_fails(tmp_path, text):
 def test_missing_delays_file_fails(tmp_path):
     with pytest.raises(SatimError, match="no waveform file"):
         measure_delays(TYPICAL, [1], tmp_path)
+
+
+# Hand calculation against the simulated step
+
+def hand_outcome(simulated, by_hand):
+    line = fit_line({legs: 100.0 + simulated * legs for legs in LEGS})
+    return {"hand": {"delay": by_hand, "line_fit": line}}
+
+
+@pytest.mark.parametrize("simulated, expected", [(1.299, True), (1.301, False), (0.701, True), (0.699, False)])
+def test_agreement_with_the_hand_step_at_its_limits(simulated, expected):
+    study = {"hand_agreement": 0.3}
+    assert agrees(study, hand_outcome(simulated, 1.0)) is expected
+
+
+def test_a_step_twice_the_hand_one_disagrees():
+    study = read_study(STUDY)
+    assert not agrees(study, hand_outcome(2.6, 1.3))
+    assert not agrees(study, hand_outcome(1.3, 2.6))
 
 
 # The committed study
