@@ -59,7 +59,8 @@ build/satim/extracted: $(SATIM) $(GENERATOR) build/devices/done
 	touch $@
 
 build/satim/done: build/satim/extracted $(CHARACTERISER) $(CONFIG) cells/timing.toml
-	$(PYTHON) -m clsense.satim run --jobs $(JOBS) --out build/satim
+	@start=$$(date +%s); $(PYTHON) -m clsense.satim run --jobs $(JOBS) --out build/satim; status=$$?; \
+	echo "time satim study: $$(( $$(date +%s) - start )) s"; exit $$status
 	touch $@
 
 build/verilog/%.v: cells/$$*/$$*.v $(TYPICAL_LIB) clsense/verilog.py clsense/liberty.py

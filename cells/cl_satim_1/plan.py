@@ -3,7 +3,8 @@
 
 import math
 
-# The dummy legs' strip is lifted so that their gates reach VSS on a bar under it.
+# The strip of the leg and the dummy legs is lifted, so that the dummy gates reach VSS on a
+# bar under it.
 LIFT = 0.11
 PITCH = 0.51
 # The REF contact sits between the detector's gate and the leg's, so their pitch is wider.
