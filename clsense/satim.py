@@ -269,12 +269,13 @@ def expose(study, legs, netlists, folder):
     return paths
 
 
-def hand_deck_head(study, corner, legs, paths, pdk_root, title):
+def hand_deck_head(study, corner, legs, paths, pdk_root, title, source=None):
+    """REF at VDD and each variant's bit-line on a source of its own, at VDD unless source is given."""
     lines = corner_head(corner, title, pdk_root, paths.values())
     lines.append(f"vref ref 0 {corner.vdd:g}")
     for count in legs:
         lines += [f"x{count} ref sae{count} vdd 0 line{count} {variant_name(study['cell'], count)}",
-                  f"vline{count} line{count} 0 {corner.vdd:g}"]
+                  f"vline{count} line{count} 0 {source or f'{corner.vdd:g}'}"]
     return lines
 
 
@@ -287,13 +288,12 @@ def transfer_deck(study, corner, legs, paths, pdk_root):
 
 
 def charge_deck(study, corner, legs, paths, threshold, pdk_root):
-    lines = hand_deck_head(study, corner, legs, paths, pdk_root,
-                           f"{study['cell']} bit-line charge from VDD to the detector threshold at {corner.name}")
     ramp = (f"pwl(0 {corner.vdd:g} {characterise.LEAD * 1e-9:.6g} {corner.vdd:g} "
             f"{(characterise.LEAD + RAMP) * 1e-9:.6g} {threshold:.6g})")
+    lines = hand_deck_head(study, corner, legs, paths, pdk_root,
+                           f"{study['cell']} bit-line charge from VDD to the detector threshold at {corner.name}",
+                           source=ramp)
     for count in legs:
-        lines = [line if not line.startswith(f"vline{count} ") else f"vline{count} line{count} 0 {ramp}"
-                 for line in lines]
         lines += characterise.integrator_lines(f"vline{count}")
     lines.append(characterise.OPTIONS)
     stop = characterise.LEAD + RAMP
