@@ -6,11 +6,14 @@ The devices keep their diffusion and gate from Magic. Contacts, Metal1, the gate
 bridges and jumpers, the rails, taps, wells, implants, pins and the boundary are drawn here, and
 the row frame comes only from tech/row.json. Every poly shape is checked against the poly of the
 other nets as it is drawn, so a plan that breaks the poly spacing fails here with the place.
+A column may also hold an NMOS and a PMOS device with different gates (a split column), whose
+gate lines each end in the channel at their own contact.
 """
 
 import argparse
 import importlib.util
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -34,7 +37,10 @@ ACTIV_SPACE = 0.21
 POLY_SPACE = 0.18
 STRIP = 0.26
 WIRE = 0.16
+METAL1_SPACE = 0.18
 PSD_TO_GATE = 0.30
+NWELL_TO_NACTIV = 0.31
+NWELL_AROUND_PACTIV = 0.31
 GRID = 0.005
 EMPTY = "-"
 
@@ -52,13 +58,14 @@ def box(x0, y0, x1, y1):
 
 
 class Region:
-    def __init__(self, left_net, right_net):
+    def __init__(self, left_net, right_net, broken=False):
         self.left_net = left_net
         self.right_net = right_net
+        self.broken = broken
 
     @property
     def joined(self):
-        return self.left_net == self.right_net
+        return self.left_net == self.right_net and not self.broken
 
 
 class Strip:
@@ -84,7 +91,7 @@ class Strip:
                 continue
             if expect_net:
                 if pending is not None and pending[1] is None:
-                    self.regions.append(Region(pending[0], token))
+                    self.regions.append(Region(pending[0], token, broken=True))
                 else:
                     self.regions.append(Region(token, token))
                 pending = (token, token)
@@ -141,6 +148,7 @@ class CellLayout:
         self.strip_ends = {}
         self.pins = []
         self.poly = []
+        self.split = set()
 
         self.n_bottom = max(row["taps"]["substrate"]["upper_y"] + POLY_TO_ACTIV + GATE_ENDCAP,
                             row["psd"]["tap"]["upper_y"] + PSD_TO_GATE)
@@ -158,10 +166,16 @@ class CellLayout:
         self.draw(layer, box(x0, y0, x1, y1), net)
 
     # placement
-    def place(self, n_row, p_row, pitches, left, bare=(), lift=0.0, lifted=None, drop=0.0, dropped=None):
+    def place(self, n_row, p_row, pitches, left, bare=(), lift=0.0, lifted=None, drop=0.0, dropped=None,
+              split=(), single=()):
         """Places the strips. lift raises the NMOS strip and drop lowers the PMOS strip, to make
         room for a poly bridge below or above them, in the span of columns from the first to the
-        last device named in lifted or dropped (all columns by default)."""
+        last device named in lifted or dropped (all columns by default). Either may also map
+        several spans (pairs of device names) to their own amounts. split names one device of
+        each column whose NMOS and PMOS have different gates. The regions of the nets in single
+        get one contact, which sits at the channel side for a signal net, to leave room for a
+        Metal1 wire between the diffusion and the rail, and at the rail side for VDD or VSS, to
+        leave the rest of a wide diffusion to wires in the channel."""
         devices = self.subcircuit.devices
         self.n_strip = Strip("n", n_row, devices)
         self.p_strip = Strip("p", p_row, devices)
@@ -172,12 +186,22 @@ class CellLayout:
         unplaced = set(devices) - placed
         if unplaced:
             raise PlanError(f"not placed: {', '.join(sorted(unplaced))}")
+        for name in split:
+            if name not in placed:
+                raise PlanError(f"split names {name}, which is not a placed device")
+        self.split = set()
         for index, (n_device, p_device) in enumerate(zip(self.n_strip.devices, self.p_strip.devices)):
             if n_device is None and p_device is None:
                 raise PlanError(f"column {index} is empty in both strips")
-            if n_device and p_device and n_device.gate != p_device.gate:
+            named = {n_device and n_device.name, p_device and p_device.name} & set(split)
+            if named:
+                if n_device is None or p_device is None or n_device.gate == p_device.gate:
+                    raise PlanError(f"{named.pop()}: a split column needs two devices with different gates")
+                self.split.add(index)
+            elif n_device and p_device and n_device.gate != p_device.gate:
                 raise PlanError(f"{n_device.name} and {p_device.name} share a column but not a gate")
         self.bare = set(bare)
+        self.single = set(single)
 
         x = left + self.diffusion_end(self.column_device(0))
         self.columns = [x]
@@ -189,10 +213,8 @@ class CellLayout:
             for device in pair:
                 if device is not None:
                     self.column_names[device.name] = index
-        lifted = self.span(lifted)
-        dropped = self.span(dropped)
-        self.n_bottoms = [self.n_bottom + (lift if index in lifted else 0.0) for index in range(count)]
-        self.p_tops = [self.p_top - (drop if index in dropped else 0.0) for index in range(count)]
+        self.n_bottoms = [self.n_bottom + self.shift(index, lift, lifted) for index in range(count)]
+        self.p_tops = [self.p_top - self.shift(index, drop, dropped) for index in range(count)]
 
         for strip in (self.n_strip, self.p_strip):
             for index, device in enumerate(strip.devices):
@@ -200,13 +222,55 @@ class CellLayout:
                     self.place_device(strip.kind, device, index)
             self.draw_regions(strip)
         for index in range(count):
-            if None in (self.n_strip.devices[index], self.p_strip.devices[index]):
+            if None in (self.n_strip.devices[index], self.p_strip.devices[index]) or index in self.split:
                 continue
             gate = self.n_strip.devices[index].gate
             self.add_poly(gate, box(self.columns[index] - self.n_strip.devices[index].length / 2,
-                                    self.n_top(index) + GATE_ENDCAP,
+                                    self.gate_end("n", index),
                                     self.columns[index] + self.p_strip.devices[index].length / 2,
-                                    self.p_bottom(index) - GATE_ENDCAP), check=False)
+                                    self.gate_end("p", index)), check=False)
+
+    def least_pitches(self, n_row, p_row, bare=()):
+        """The least pitch between each pair of neighbouring columns that the strips allow.
+
+        A plan adds to these where its wiring needs room, so a changed gate length in the
+        schematic moves the columns with it."""
+        devices = self.subcircuit.devices
+        strips = (Strip("n", n_row, devices), Strip("p", p_row, devices))
+        count = len(strips[0].devices)
+        pitches = [0.0] * (count - 1)
+        runs = []
+        for strip in strips:
+            placed = [index for index in range(count) if strip.device(index) is not None]
+            for previous, index in zip(placed, placed[1:]):
+                before, device = strip.device(previous), strip.device(index)
+                region = strip.regions[index]
+                if previous < index - 1 or not region.joined:
+                    least = self.diffusion_end(before) + ACTIV_SPACE + self.diffusion_end(device)
+                elif region.left_net in bare:
+                    least = before.length / 2 + POLY_SPACE + device.length / 2
+                else:
+                    least = (before.length / 2 + device.length / 2
+                             + 2 * max(self.contact_offset(before), self.contact_offset(device)))
+                if previous == index - 1:
+                    pitches[previous] = max(pitches[previous], least)
+                else:
+                    runs.append((previous, index, least))
+
+        def half(index):
+            return max(strip.device(index).length / 2 for strip in strips if strip.device(index) is not None)
+
+        for index in range(count - 1):
+            pitches[index] = max(pitches[index], half(index) + POLY_SPACE + half(index + 1))
+        # A diffusion space across empty columns takes what is still missing on the run's last pitch.
+        for first, last, least in runs:
+            pitches[last - 1] += max(0.0, least - sum(pitches[first:last]))
+        return [round(math.ceil(pitch / GRID - 1e-6) * GRID, 3) for pitch in pitches]
+
+    def shift(self, index, amount, ends):
+        spans = amount.items() if isinstance(amount, dict) else [(ends, amount)]
+        shifts = [value for span, value in spans if index in self.span(span)]
+        return max(shifts, default=0.0)
 
     def span(self, ends):
         if ends is None:
@@ -220,14 +284,45 @@ class CellLayout:
     def column_device(self, index):
         return self.n_strip.devices[index] or self.p_strip.devices[index]
 
+    # A device narrower than a contact gets wider diffusion at its ends from Magic (a dog bone),
+    # which starts POLY_TO_ACTIV from its gate, so its contacts sit further out.
+    @staticmethod
+    def narrow(device):
+        return device.width < CONTACT + 2 * CONTACT_IN_ACTIV - 1e-9
+
+    def body(self, device):
+        return max(device.width, CONTACT + 2 * CONTACT_IN_ACTIV)
+
+    def contact_offset(self, device):
+        """From a device's gate edge to the centre of the contacts beside it."""
+        if self.narrow(device):
+            return POLY_TO_ACTIV + CONTACT_IN_ACTIV + CONTACT / 2
+        return CONTACT_TO_GATE + CONTACT / 2
+
     def diffusion_end(self, device):
-        return device.length / 2 + CONTACT_TO_GATE + CONTACT + CONTACT_IN_ACTIV
+        return device.length / 2 + self.contact_offset(device) + CONTACT / 2 + CONTACT_IN_ACTIV
 
     def n_top(self, index):
-        return self.n_bottoms[index] + self.n_strip.devices[index].width
+        return self.n_bottoms[index] + self.body(self.n_strip.devices[index])
 
     def p_bottom(self, index):
-        return self.p_tops[index] - self.p_strip.devices[index].width
+        return self.p_tops[index] - self.body(self.p_strip.devices[index])
+
+    def gate_end(self, kind, index):
+        """Where the gate of a column's device ends on the channel side: its end cap."""
+        if kind == "n":
+            device = self.n_strip.devices[index]
+            return self.n_bottoms[index] + (self.body(device) + device.width) / 2 + GATE_ENDCAP
+        device = self.p_strip.devices[index]
+        return self.p_tops[index] - (self.body(device) + device.width) / 2 - GATE_ENDCAP
+
+    def outer_gate_end(self, kind, index):
+        """Where the gate of a column's device ends on the rail side."""
+        if kind == "n":
+            device = self.n_strip.devices[index]
+            return self.n_bottoms[index] + (self.body(device) - device.width) / 2 - GATE_ENDCAP
+        device = self.p_strip.devices[index]
+        return self.p_tops[index] - (self.body(device) - device.width) / 2 + GATE_ENDCAP
 
     def place_device(self, kind, device, index):
         path = self.device_dir / (device_name(device.model, device.width, device.length) + ".gds")
@@ -239,22 +334,32 @@ class CellLayout:
         activ = db.Region(cell.begin_shapes_rec(source.layer(*layers.ACTIV))).merged()
         poly = db.Region(cell.begin_shapes_rec(source.layer(*layers.GATPOLY))).merged()
         body = activ.bbox()
-        if activ.count() != 1 or abs(body.height() - um(device.width)) > 0 \
+        if activ.count() != 1 or abs(body.height() - um(self.body(device))) > 0 \
                 or abs(body.width() - 2 * um(self.diffusion_end(device))) > 0:
             raise PlanError(f"{path.name}: the generator's diffusion is not the one expected")
+        edge = self.row["nwell"]["lower_y"]
         if kind == "n":
-            centre_y = self.n_bottoms[index] + device.width / 2
+            centre_y = self.n_bottoms[index] + self.body(device) / 2
+            if centre_y + self.body(device) / 2 > edge - NWELL_TO_NACTIV + 1e-9:
+                raise PlanError(f"{device.name}: its diffusion comes closer than {NWELL_TO_NACTIV} um to the NWell")
         else:
-            centre_y = self.p_tops[index] - device.width / 2
+            centre_y = self.p_tops[index] - self.body(device) / 2
+            if centre_y - self.body(device) / 2 < edge + NWELL_AROUND_PACTIV - 1e-9:
+                raise PlanError(f"{device.name}: its diffusion is less than {NWELL_AROUND_PACTIV} um inside the NWell")
         shift = db.Trans(um(self.columns[index]) - body.center().x, um(centre_y) - body.center().y)
         self.top.shapes(self.layout.layer(*layers.ACTIV)).insert(activ.transformed(shift))
         self.top.shapes(self.layout.layer(*layers.GATPOLY)).insert(poly.transformed(shift))
         self.poly.append((device.gate, poly.transformed(shift)))
 
-    def activ_span(self, kind, index):
-        """Height of region index: where the diffusions of the devices on either side overlap."""
+    def activ_span(self, kind, index, side=None):
+        """Height of region index: where the diffusions of the devices on either side overlap.
+
+        At a break each contact sits in the diffusion of its own device, given by side (-1 for
+        the device on the left, 0 for the one on the right)."""
         strip = self.n_strip if kind == "n" else self.p_strip
         neighbours = [i for i in (index - 1, index) if strip.device(i) is not None]
+        if side is not None:
+            neighbours = [index + side]
         if kind == "n":
             return max(self.n_bottoms[i] for i in neighbours), min(self.n_top(i) for i in neighbours)
         return max(self.p_bottom(i) for i in neighbours), min(self.p_tops[i] for i in neighbours)
@@ -263,19 +368,21 @@ class CellLayout:
         """Contact centres (x) of region index: one for a joined region, two at a break."""
         strip = self.n_strip if kind == "n" else self.p_strip
         region = strip.regions[index]
-        half = CONTACT_TO_GATE + CONTACT / 2
         left_device, right_device = strip.device(index - 1), strip.device(index)
         if left_device is None and right_device is None:
             return []
         if left_device is None:
-            return [(region.right_net, self.columns[index] - right_device.length / 2 - half)]
+            return [(region.right_net, self.columns[index] - right_device.length / 2
+                     - self.contact_offset(right_device))]
         if right_device is None:
-            return [(region.left_net, self.columns[index - 1] + left_device.length / 2 + half)]
+            return [(region.left_net, self.columns[index - 1] + left_device.length / 2
+                     + self.contact_offset(left_device))]
         left = self.columns[index - 1] + left_device.length / 2
         right = self.columns[index] - right_device.length / 2
         if region.joined:
-            return [(region.left_net, (left + right) / 2)]
-        return [(region.left_net, left + half), (region.right_net, right - half)]
+            return [(region.left_net, round((left + right) / 2 / GRID) * GRID)]
+        return [(region.left_net, left + self.contact_offset(left_device)),
+                (region.right_net, right - self.contact_offset(right_device))]
 
     def draw_regions(self, strip):
         kind = strip.kind
@@ -295,17 +402,25 @@ class CellLayout:
                     raise PlanError(f"{kind} strip: break {index} is narrower than the Activ space")
                 gap = (self.columns[index] - self.columns[index - 1]
                        - strip.devices[index - 1].length / 2 - strip.devices[index].length / 2)
-                needed = POLY_SPACE if region.left_net in self.bare else 2 * CONTACT_TO_GATE + CONTACT
+                offset = max(self.contact_offset(strip.devices[index - 1]), self.contact_offset(strip.devices[index]))
+                needed = POLY_SPACE if region.left_net in self.bare else 2 * offset
                 if region.joined and gap < needed - 1e-9:
                     raise PlanError(f"{kind} strip: region {index} is too narrow for its contact")
-            for net, x in self.region_contacts(kind, index):
+            contacts = self.region_contacts(kind, index)
+            for position, (net, x) in enumerate(contacts):
                 if net in self.bare:
                     continue
-                number = int((y1 - y0 - 2 * CONTACT_IN_ACTIV + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE) + 1e-9)
+                if len(contacts) == 2:
+                    y0, y1 = self.activ_span(kind, index, side=position - 1)
+                number = int((y1 - y0 - 2 * CONTACT_IN_ACTIV + CONTACT_SPACE + 1e-9) // (CONTACT + CONTACT_SPACE))
                 if number < 1:
                     raise PlanError(f"{kind} strip: region {index} is too narrow for a contact")
+                if net in self.single:
+                    number = 1
                 span = number * CONTACT + (number - 1) * CONTACT_SPACE
                 start = (y0 + y1 - span) / 2
+                if net in self.single:
+                    start = y1 - CONTACT_IN_ACTIV - span if kind == "n" else y0 + CONTACT_IN_ACTIV
                 # Contacts to a rail sit at the rail's side of the diffusion, which keeps the
                 # strip out of the channel.
                 if net == rail_net:
@@ -371,23 +486,26 @@ class CellLayout:
         index = self.column_names[device]
         x = self.columns[index]
         n_device, p_device = self.n_strip.devices[index], self.p_strip.devices[index]
-        low = self.n_top(index) if n_device else self.n_bottom
-        high = self.p_bottom(index) if p_device else self.p_top
-        if not (low + POLY_CONTACT_TO_ACTIV + CONTACT / 2 <= y + 1e-9
-                and y + CONTACT / 2 + POLY_CONTACT_TO_ACTIV <= high + 1e-9):
+        # In a column with an empty strip the contact may go as far as its Metal1 keeps its
+        # space to the rail, which the lone checks below keep clear of the other diffusions.
+        low = (self.n_top(index) + POLY_CONTACT_TO_ACTIV + CONTACT / 2 if n_device
+               else self.row["rails"]["vss"]["upper_y"] + METAL1_SPACE + WIRE / 2)
+        high = (self.p_bottom(index) - POLY_CONTACT_TO_ACTIV - CONTACT / 2 if p_device
+                else self.row["rails"]["vdd"]["lower_y"] - METAL1_SPACE - WIRE / 2)
+        if not low <= y + 1e-9 <= high + 2e-9:
             raise PlanError(f"{device}: a gate contact at y = {y} is too close to a diffusion")
         centre = x + dx
         pad = CONTACT / 2 + POLY_AROUND_CONTACT
         shapes = db.Region(box(min(x - gate.length / 2, centre - pad), y - pad,
                                max(x + gate.length / 2, centre + pad), y + pad))
-        # A device alone in its column has no gate line across the channel, so one is drawn
-        # from its end to the contact. Nothing else keeps that line and the contact clear of
-        # the diffusions of the neighbouring columns, so they are checked here.
-        if None in (n_device, p_device):
-            if n_device is None:
-                shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.p_bottom(index) - GATE_ENDCAP))
+        # A device alone in its column, or in a split column, has no gate line across the
+        # channel, so one is drawn from its end to the contact. Nothing else keeps that line and
+        # the contact clear of the diffusions of the neighbouring columns, so they are checked here.
+        if None in (n_device, p_device) or index in self.split:
+            if gate.kind == "p":
+                shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.gate_end("p", index)))
             else:
-                shapes.insert(box(x - gate.length / 2, self.n_top(index) + GATE_ENDCAP, x + gate.length / 2, y))
+                shapes.insert(box(x - gate.length / 2, self.gate_end("n", index), x + gate.length / 2, y))
             activ = self.activ()
             contact = db.Region(box(centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2))
             if (contact.interacting(activ).count()
@@ -402,13 +520,23 @@ class CellLayout:
         return centre
 
     def bridge(self, first, second, y):
-        """A poly bar in the channel joining the gate lines of two neighbouring columns."""
+        """A poly bar in the channel joining the gate lines of two neighbouring columns.
+
+        A device alone in its column or in a split column has no line across the channel, so
+        its line is drawn from its end to the bar."""
         left = self.subcircuit.devices[first]
         right = self.subcircuit.devices[second]
         if left.gate != right.gate:
             raise PlanError(f"{first} and {second} have different gates")
-        self.add_poly(left.gate, box(self.x(first) - left.length / 2, y - left.length / 2,
-                                     self.x(second) + right.length / 2, y + left.length / 2))
+        shapes = db.Region(box(self.x(first) - left.length / 2, y - left.length / 2,
+                               self.x(second) + right.length / 2, y + left.length / 2))
+        for device in (left, right):
+            index = self.column_names[device.name]
+            if None in (self.n_strip.devices[index], self.p_strip.devices[index]) or index in self.split:
+                end = self.gate_end(device.kind, index)
+                shapes.insert(box(self.columns[index] - device.length / 2, min(y, end),
+                                  self.columns[index] + device.length / 2, max(y, end)))
+        self.add_poly(left.gate, shapes)
 
     def bridge_below(self, first, second):
         """A poly bar under the NMOS strip joining the gate lines of two columns.
@@ -419,7 +547,8 @@ class CellLayout:
         return self.bridge_outside(first, second, low, low + self.subcircuit.devices[first].length, "n")
 
     def bridge_above(self, first, second):
-        """A poly bar over the PMOS strip, as bridge_below."""
+        """A poly bar over the PMOS strip, as bridge_below. An NMOS gate alone in its column
+        joins the bar through the empty PMOS column."""
         high = self.row["taps"]["well"]["lower_y"] - POLY_TO_ACTIV
         return self.bridge_outside(first, second, high - self.subcircuit.devices[first].length, high, "p")
 
@@ -431,12 +560,22 @@ class CellLayout:
         shapes = db.Region(box(self.x(first) - left.length / 2, low, self.x(second) + right.length / 2, high))
         for device in (left, right):
             index = self.column_names[device.name]
+            # A gate alone in its column reaches a bar on the other side through the empty strip.
+            outer = self.p_strip if kind == "p" else self.n_strip
+            if outer.devices[index] is None:
+                if kind == "p":
+                    shapes.insert(box(self.columns[index] - device.length / 2, self.gate_end("n", index),
+                                      self.columns[index] + device.length / 2, high))
+                else:
+                    shapes.insert(box(self.columns[index] - device.length / 2, low,
+                                      self.columns[index] + device.length / 2, self.gate_end("p", index)))
+                continue
             if kind == "n":
-                end = self.n_bottoms[index] - GATE_ENDCAP
+                end = self.outer_gate_end("n", index)
                 shapes.insert(box(self.columns[index] - device.length / 2, low,
                                   self.columns[index] + device.length / 2, end))
             else:
-                end = self.p_tops[index] + GATE_ENDCAP
+                end = self.outer_gate_end("p", index)
                 shapes.insert(box(self.columns[index] - device.length / 2, end,
                                   self.columns[index] + device.length / 2, high))
         self.add_poly(left.gate, shapes, field=True)
@@ -462,23 +601,27 @@ class CellLayout:
         self.rect(layers.METAL1, x - STRIP / 2, self.row["rails"]["vss"]["lower_y"], x + STRIP / 2,
                   y + CONTACT / 2 + METAL1_AROUND_CONTACT, "VSS")
 
-    def jumper(self, net, start, end):
-        """A poly jumper with a contact at each end, for a net that must pass under Metal1."""
-        (x0, y0), (x1, y1) = start, end
-        if x0 != x1 and y0 != y1:
-            raise PlanError(f"jumper of {net}: its ends must share an x or a y")
+    def jumper(self, net, start, *points):
+        """A poly jumper for a net that must pass under Metal1, through the given points (each
+        pair sharing an x or a y), with a contact at its first and its last point."""
+        points = [start, *points]
+        ends = [points[0], points[-1]]
         pad = CONTACT / 2 + POLY_AROUND_CONTACT
         half = self.poly_width() / 2
-        shapes = db.Region(box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-        for x, y in (start, end):
+        shapes = db.Region()
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise PlanError(f"jumper of {net}: its ends must share an x or a y")
+            shapes.insert(box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        for x, y in ends:
             shapes.insert(box(x - pad, y - pad, x + pad, y + pad))
         activ = self.activ()
-        for x, y in (start, end):
+        for x, y in ends:
             contact = db.Region(box(x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2))
             if contact.separation_check(activ, um(POLY_CONTACT_TO_ACTIV)).count() or contact.interacting(activ).count():
                 raise PlanError(f"jumper of {net}: the contact at ({x}, {y}) is too close to a diffusion")
         self.add_poly(net, shapes, field=True)
-        for x, y in (start, end):
+        for x, y in ends:
             self.rect(layers.CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
             self.contact_pad(net, x, y)
 

@@ -331,3 +331,216 @@ def test_tie_below_reaches_the_vss_rail(devices):
     assert len(pieces) == 1
     assert pieces[0].inside(db.Point(um(x), 0))
     assert pieces[0].bbox().bottom == um(ROW["rails"]["vss"]["lower_y"])
+
+
+# Split columns, narrow devices and the generator's other limits
+# Y and Z held apart by a narrow device whose gate is on VDD, pulled down by A and C and up by D and B
+SPLIT = """.subckt test_split A B C D Y Z VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XN1 Y VDD Z VSS sg13_lv_nmos w=0.15u l=1.00u
+XN2 Z C VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XN3 W D VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XP0 Z B VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+XP1 Y D VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+.ends test_split
+"""
+SPLIT_N_ROW = "VSS XN0 Y XN1 Z XN2 VSS XN3 W"
+SPLIT_P_ROW = "VDD XP1 Y - Z XP0 VDD - -"
+
+
+def fake_narrow_device(folder, model, width, length):
+    """A device narrower than a contact, as the Magic generator draws it: a dog bone whose
+    ends are a contact wide and start POLY_TO_ACTIV from the gate."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(device_name(model, width, length))
+    neck = um(length / 2 + 0.07)
+    end = um(length / 2 + 0.37)
+    cell.shapes(layout.layer(*layers.ACTIV)).insert(db.Box(-neck, -um(width / 2), neck, um(width / 2)))
+    for sign in (-1, 1):
+        cell.shapes(layout.layer(*layers.ACTIV)).insert(db.Box(sign * neck, -150, sign * end, 150))
+    cell.shapes(layout.layer(*layers.GATPOLY)).insert(
+        db.Box(-um(length / 2), -um(width / 2) - 180, um(length / 2), um(width / 2) + 180))
+    layout.write(str(folder / f"{cell.name}.gds"))
+
+
+@pytest.fixture
+def split_devices(tmp_path):
+    fake_device(tmp_path, "sg13_lv_nmos", 0.5, 0.13)
+    fake_device(tmp_path, "sg13_lv_pmos", 0.5, 0.13)
+    fake_narrow_device(tmp_path, "sg13_lv_nmos", 0.15, 1.0)
+    (tmp_path / "split.spice").write_text(SPLIT)
+    return tmp_path
+
+
+def split_cell(devices, pitches=None, **options):
+    cell = CellLayout("test_split", devices / "split.spice", ROW, devices, sites=9)
+    cell.frame()
+    if pitches is None:
+        pitches = cell.least_pitches(SPLIT_N_ROW, SPLIT_P_ROW)
+    options.setdefault("split", ["XN0", "XN2"])
+    cell.place(SPLIT_N_ROW, SPLIT_P_ROW, pitches=pitches, left=0.2, **options)
+    return cell
+
+
+def test_least_pitches_place_the_cell_and_a_step_less_fails(split_devices):
+    cell = split_cell(split_devices)
+    pitches = cell.least_pitches(SPLIT_N_ROW, SPLIT_P_ROW)
+    # the narrow device's contacts keep POLY_TO_ACTIV + CONTACT_IN_ACTIV from its gate
+    assert pitches[0] == pytest.approx(0.065 + 2 * 0.22 + 0.5)
+    for index in range(len(pitches)):
+        tighter = list(pitches)
+        tighter[index] -= 0.005
+        with pytest.raises(PlanError):
+            split_cell(split_devices, tighter)
+
+
+def test_narrow_device_takes_contacts_beyond_its_neck(split_devices):
+    cell = split_cell(split_devices)
+    gate_edge = cell.x("XN1") - 0.5
+    assert cell.contact_x("n", 1) == pytest.approx(gate_edge - 0.22)
+    assert cell.n_top(1) == pytest.approx(0.48 + 0.30)
+    assert cell.gate_end("n", 1) == pytest.approx(0.48 + 0.225 + 0.18)
+
+
+def test_split_column_takes_a_contact_for_each_gate(split_devices):
+    cell = split_cell(split_devices)
+    low = cell.gate("XN0", 1.20)
+    high = cell.gate("XP1", 1.68)
+    assert low == high == cell.x("XN0")
+    pieces = [polygon for polygon in poly_shapes(cell).each() if polygon.bbox().left <= um(low) <= polygon.bbox().right
+              and polygon.bbox().bottom < um(2.0)]
+    assert len(pieces) == 2
+
+
+def test_split_contacts_closer_than_the_poly_space_fail(split_devices):
+    cell = split_cell(split_devices)
+    cell.gate("XN0", 1.20)
+    with pytest.raises(PlanError, match="closer than 0.18 um to poly of A"):
+        cell.gate("XP1", 1.675)
+
+
+@pytest.mark.parametrize("split", [["XN0", "XN1", "XN2"], ["XN0", "XN2", "XN9"]])
+def test_split_names_a_column_with_two_gates(split_devices, split):
+    with pytest.raises(PlanError, match="split"):
+        split_cell(split_devices, split=split)
+
+
+def test_nets_with_a_single_contact(devices):
+    cell = CellLayout("test_inor", INVERTER_NOR, ROW, devices, sites=5)
+    cell.frame()
+    cell.place(N_ROW, P_ROW, pitches=[0.51, 0.51], left=0.2, bare=["stack"], single=["Y", "VDD"])
+    contacts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layers.CONT)))
+    for net, index, bottom in (("Y", 0, 3.30 - 0.84 + 0.07), ("VDD", 1, 3.30 - 0.07 - 0.16)):
+        x = cell.contact_x("p", index, net)
+        found = [polygon.bbox() for polygon in contacts.each()
+                 if polygon.bbox().center().x == um(x) and polygon.bbox().bottom > um(2.0)]
+        assert [box.bottom for box in found] == [um(bottom)]
+
+
+def test_break_between_regions_of_one_net(tmp_path):
+    fake_device(tmp_path, "sg13_lv_nmos", 0.5, 0.13)
+    fake_device(tmp_path, "sg13_lv_pmos", 0.84, 0.13)
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(".subckt pair A B Y Z VDD VSS\n"
+                         "XN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                         "XN1 Z B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                         "XP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u\n"
+                         "XP1 Z B VDD VDD sg13_lv_pmos w=0.84u l=0.13u\n.ends pair\n")
+    n_row, p_row = "Y XN0 VSS | VSS XN1 Z", "Y XP0 VDD | VDD XP1 Z"
+    cell = CellLayout("pair", schematic, ROW, tmp_path, sites=5)
+    assert cell.least_pitches(n_row, p_row) == [1.02]
+    cell.place(n_row, p_row, pitches=[1.02], left=0.2)
+    assert [net for net, _ in cell.region_contacts("n", 1)] == ["VSS", "VSS"]
+    cell = CellLayout("pair", schematic, ROW, tmp_path, sites=5)
+    with pytest.raises(PlanError, match="break"):
+        cell.place(n_row, p_row, pitches=[1.015], left=0.2)
+
+
+def test_contacts_at_a_break_sit_in_their_own_diffusion(tmp_path):
+    fake_device(tmp_path, "sg13_lv_nmos", 0.5, 0.13)
+    fake_device(tmp_path, "sg13_lv_pmos", 0.84, 0.13)
+    cell = CellLayout("test_inor", INVERTER_NOR, ROW, tmp_path, sites=5)
+    cell.frame()
+    cell.place("Y XN0 VSS | Z XN1 VSS XN2 Z", "Y XP0 VDD XP1 stack XP2 Z", pitches=[1.02, 0.51], left=0.2,
+               bare=["stack"], lift={("XN1", "XN2"): 0.3})
+    contacts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layers.CONT)))
+    # VSS at the rail side of XN0's diffusion, Z in the middle of the lifted XN1's, not of their overlap
+    for net, bottom in (("VSS", 0.48 + 0.07), ("Z", 0.78 + 0.25 - 0.08)):
+        x = cell.contact_x("n", 1, net)
+        found = [polygon.bbox() for polygon in contacts.each()
+                 if polygon.bbox().center().x == um(x) and polygon.bbox().bottom < um(1.5)]
+        assert [box.bottom for box in found] == [um(bottom)]
+
+
+def test_joined_contact_on_the_grid(devices):
+    cell = inverter_nor(devices, pitches=(0.515, 0.51))
+    assert um(cell.contact_x("n", 1)) % 5 == 0
+
+
+def test_bridge_brings_lone_gates_to_the_bar(devices):
+    cell = legs_cell(devices)
+    cell.bridge("XN_DUMMY1", "XN_DUMMY2", 1.60)
+    bar = db.Point(um((cell.x("XN_DUMMY1") + cell.x("XN_DUMMY2")) / 2), um(1.60))
+    pieces = [polygon for polygon in poly_shapes(cell).each() if polygon.inside(bar)]
+    assert len(pieces) == 1
+    for name in ("XN_DUMMY1", "XN_DUMMY2"):
+        assert pieces[0].inside(db.Point(um(cell.x(name)), um(0.48 + 0.11 + 0.25)))
+
+
+@pytest.mark.parametrize("pitch, fits", [(0.54, True), (0.535, False)])
+def test_bar_above_takes_a_lone_nmos_gate_past_the_next_pmos(split_devices, pitch, fits):
+    pitches = [1.005, 1.005, pitch]
+    cell = split_cell(split_devices, pitches, drop={("XP0", "XP0"): 0.23})
+    if fits:
+        cell.bridge_above("XP1", "XN3")
+    else:
+        with pytest.raises(PlanError, match="diffusion"):
+            cell.bridge_above("XP1", "XN3")
+
+
+def test_bar_above_needs_the_pmos_between_dropped(split_devices):
+    cell = split_cell(split_devices, [1.005, 1.005, 0.54], drop={("XP0", "XP0"): 0.225})
+    with pytest.raises(PlanError, match="poly of B"):
+        cell.bridge_above("XP1", "XN3")
+
+
+@pytest.mark.parametrize("y, fits", [(0.48, True), (0.475, False)])
+def test_gate_in_a_column_without_nmos_reaches_down_to_the_rail_s_metal_space(devices, y, fits):
+    # the contact keeps its space to the NMOS diffusions on either side of the empty column
+    cell = legs_cell(devices, GAP_N_ROW, GAP_P_ROW, pitches=(0.75, 0.75, 0.51, 0.51))
+    if fits:
+        cell.gate("XP0", y)
+    else:
+        with pytest.raises(PlanError, match="too close"):
+            cell.gate("XP0", y)
+
+
+def test_jumper_bends_with_contacts_at_its_ends_only(devices):
+    cell = inverter_nor(devices, pitches=(1.2, 0.51))
+    x = cell.x("XN0") + 0.6
+    cell.jumper("Y", (x, 1.45), (x, 1.95), (x + 0.1, 1.95))
+    contacts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layers.CONT)))
+    window = db.Region(db.Box(um(x - 0.4), um(1.3), um(x + 0.1), um(2.1)))
+    assert contacts.interacting(window).count() == 2
+    with pytest.raises(PlanError, match="share an x or a y"):
+        cell.jumper("Y", (x, 1.45), (x - 0.1, 1.95))
+
+
+@pytest.mark.parametrize("model, width, fits", [("sg13_lv_nmos", 0.96, True), ("sg13_lv_nmos", 0.97, False),
+                                                ("sg13_lv_pmos", 1.24, True), ("sg13_lv_pmos", 1.25, False)])
+def test_diffusion_keeps_its_space_to_the_nwell_edge(tmp_path, model, width, fits):
+    fake_device(tmp_path, model, width, 0.13)
+    other = "sg13_lv_pmos" if model == "sg13_lv_nmos" else "sg13_lv_nmos"
+    fake_device(tmp_path, other, 0.5, 0.13)
+    schematic = tmp_path / "inv.spice"
+    n_width, p_width = (width, 0.5) if model == "sg13_lv_nmos" else (0.5, width)
+    schematic.write_text(".subckt inv A Y VDD VSS\n"
+                         f"XN0 Y A VSS VSS sg13_lv_nmos w={n_width}u l=0.13u\n"
+                         f"XP0 Y A VDD VDD sg13_lv_pmos w={p_width}u l=0.13u\n.ends inv\n")
+    cell = CellLayout("inv", schematic, ROW, tmp_path, sites=3)
+    if fits:
+        cell.place("VSS XN0 Y", "VDD XP0 Y", pitches=[], left=0.2)
+    else:
+        with pytest.raises(PlanError, match="NWell"):
+            cell.place("VSS XN0 Y", "VDD XP0 Y", pitches=[], left=0.2)
