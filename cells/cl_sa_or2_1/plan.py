@@ -24,8 +24,8 @@ ROOM = {
     0: 0.07,    # the clk_b contact clear of the CLK gate line
     1: 0.07,    # B_N's contact clear of the clk_b gate line
     3: 0.14,    # A's contact clear of REF's gate line
-    4: 0.60,    # BL's jumper contact between BL_N and the MOS capacitor's gate
-    5: 0.23,    # the MOS capacitor's gate down to the lane, clear of the tail's diffusion
+    4: 0.67,    # BL's jumper contact between BL_N and the MOS capacitor's gate
+    5: 0.33,    # the MOS capacitor's gate down to the lane, clear of the tail's diffusion
     8: 0.22,    # x2's jumper clear of the keeper's gate
     16: 0.07,   # y_n's contacts on YHOLD clear of SET's gate
 }
