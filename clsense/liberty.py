@@ -139,10 +139,15 @@ def numbers(text):
 
 
 def table(group):
-    """Index lists and rows of values of one table group."""
-    index_1 = numbers(group.attribute("index_1")[0])
-    index_2 = group.attribute("index_2")
+    """Index lists and rows of values of one table group. A scalar table has no index and one value."""
+    given = group.attribute("index_1")
     rows = [numbers(row) for row in group.attribute("values")]
+    if given is None:
+        if group.arguments != ["scalar"] or len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{group.kind}: a table without index_1 must be scalar, with one value")
+        return [], None, rows[0]
+    index_1 = numbers(given[0])
+    index_2 = group.attribute("index_2")
     if index_2 is None:
         if len(rows) != 1 or len(rows[0]) != len(index_1):
             raise LibertyError(f"{group.kind}: values do not fit index_1")
@@ -176,6 +181,15 @@ def table_lines(kind, template, index_1, rows, index_2=None, indent="        "):
         lines.append(f"{indent}    {row}{ending}")
     lines += [f"{indent}  );", f"{indent}}}"]
     return lines
+
+
+def scalar_lines(kind, value, indent="        "):
+    return [f"{indent}{kind} (scalar) {{", f'{indent}  values ("{number(value)}");', f"{indent}}}"]
+
+
+def flip_flop_lines(clock, next_state, indent="    "):
+    return [f"{indent}ff (IQ, IQN) {{", f'{indent}  clocked_on : "{clock}";',
+            f'{indent}  next_state : "{"".join(next_state.split())}";', f"{indent}}}"]
 
 
 def header_lines(name, corner, slews, loads):

@@ -2,7 +2,8 @@
 
 The behaviour above the block is written by hand. Each path delay is the
 cell_rise and cell_fall entry at the second slew and the second load index
-point of its arc's tables.
+point of its arc's tables. A flip-flop's clock arc becomes an edge-sensitive
+path whose data is the next state of the cell's ff group.
 """
 
 import argparse
@@ -29,6 +30,46 @@ def condition(when):
     return " && ".join(literals)
 
 
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+POLARITIES = {"IQ": "+", "IQN": "-"}
+EXPRESSION_WORD = re.compile(r"\s*(?:([A-Za-z_][A-Za-z_0-9]*)|([!&|^()]))")
+
+
+def expression(function):
+    """A Liberty function as a Verilog expression."""
+    words = [match.group().strip() for match in EXPRESSION_WORD.finditer(function)]
+    if not words or "".join(words) != "".join(function.split()):
+        raise VerilogError(f"function {function!r} is no expression of pins")
+
+    # an operand is wanted after an operator, an opening bracket or ! and at the start
+    wanting, depth = True, 0
+    for word in words:
+        if wanting and word in ("&", "|", "^", ")") or not wanting and (word in ("!", "(") or word.isidentifier()):
+            raise VerilogError(f"function {function!r} has {word!r} out of place")
+        depth += {"(": 1, ")": -1}.get(word, 0)
+        if depth < 0:
+            raise VerilogError(f"function {function!r} closes a bracket that it did not open")
+        wanting = word in ("&", "|", "^", "!", "(")
+    if wanting or depth:
+        raise VerilogError(f"function {function!r} ends early")
+    return "".join(f" {word} " if word in ("&", "|", "^") else "~" if word == "!" else word for word in words)
+
+
+def clock_path(cell, pin, timing, rise, fall):
+    """The edge-sensitive path of a flip-flop's clock arc."""
+    function = "".join((pin.attribute("function") or "").split())
+    flip_flops = cell.children("ff")
+    if len(flip_flops) != 1 or function not in POLARITIES:
+        raise VerilogError(f"{cell.arguments[0]} {pin.arguments[0]}: a clock arc needs one ff group and "
+                           "a function of IQ or IQN")
+    next_state = flip_flops[0].attribute("next_state")
+    if not next_state:
+        raise VerilogError(f"{cell.arguments[0]}: its ff group has no next_state")
+    edge = EDGES[timing.attribute("timing_type")]
+    return (f"    ({edge} {timing.attribute('related_pin')} => ({pin.arguments[0]} {POLARITIES[function]}: "
+            f"{expression(next_state)})) = ({rise:.4f}, {fall:.4f});")
+
+
 def delay_at(group, kind):
     index_1, index_2, rows = liberty.table(group.child(kind))
     if index_2 is None:
@@ -45,10 +86,15 @@ def specify_lines(library, cell_name, lib_path):
     for pin in cells[0].children("pin"):
         for timing in pin.children("timing"):
             related = timing.attribute("related_pin")
-            if timing.attribute("timing_type", "combinational") != "combinational":
-                raise VerilogError(f"{cell_name}: timing type {timing.attribute('timing_type')} is not written yet")
+            kind = timing.attribute("timing_type", "combinational")
+            if kind != "combinational" and kind not in EDGES:
+                raise VerilogError(f"{cell_name}: timing type {kind} is not written yet")
             rise = delay_at(timing, "cell_rise")
             fall = delay_at(timing, "cell_fall")
+            if kind in EDGES:
+                lines.append(clock_path(cells[0], pin, timing, rise, fall))
+                paths += 1
+                continue
             guard = condition(timing.attribute("when", ""))
             prefix = f"if ({guard}) " if guard else ""
             lines.append(f"    {prefix}({related} => {pin.arguments[0]}) = ({rise:.4f}, {fall:.4f});")

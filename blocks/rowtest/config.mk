@@ -5,7 +5,7 @@ export SYNTH_NETLIST_FILES = blocks/rowtest/rowtest.v
 export SDC_FILE = blocks/rowtest/rowtest.sdc
 
 # clsense views
-CLSENSE_CELLS = cl_drv_1 cl_drv_2 cl_satim_1
+CLSENSE_CELLS = cl_drv_1 cl_drv_2 cl_satim_1 cl_sa_or2_1
 CLSENSE_LIB ?= lib/clsense_typ_1p20V_25C.lib
 export ADDITIONAL_LEFS = $(foreach cell,$(CLSENSE_CELLS),lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(CLSENSE_CELLS),build/gds/$(cell).gds)

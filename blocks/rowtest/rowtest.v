@@ -1,6 +1,6 @@
 // rowtest: clsense row cells between kit flip-flops
 
-module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q);
+module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q, y_q);
   input clk;
   input reset_n;
   input a;
@@ -10,6 +10,7 @@ module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q);
   output b_x_q;
   output b_x_n_q;
   output sae_q;
+  output y_q;
 
   wire a_q;
   wire b_q;
@@ -27,6 +28,7 @@ module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q);
   wire b_x_held;
   wire b_x_n_held;
   wire sae_held;
+  wire y;
 
   // launch
   sg13g2_dfrbpq_1 a_launch (.D(a), .CLK(clk), .RESET_B(reset_n), .Q(a_q));
@@ -46,6 +48,10 @@ module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q);
   cl_drv_1 ref_drv (.D(ref_high), .CLK(clk), .X(ref_x), .X_N());
   cl_satim_1 sae_timer (.REF(ref_x), .SAE(sae));
 
+  // column
+  // Y = a | !b, taken at SAE from the A rail and the B_N rail, and held through precharge
+  cl_sa_or2_1 column (.A(a_x), .B_N(b_x_n), .CLK(clk), .REF(ref_x), .SAE(sae), .Y(y));
+
   // rail capture
   // The rails and SAE return to zero when clk falls, so they are held by latches that are transparent while clk is high.
   sg13g2_dlhrq_1 a_x_latch (.D(a_x), .GATE(clk), .RESET_B(reset_n), .Q(a_x_held));
@@ -60,4 +66,5 @@ module rowtest (clk, reset_n, a, b, a_x_q, a_x_n_q, b_x_q, b_x_n_q, sae_q);
   sg13g2_dfrbpq_1 b_x_capture (.D(b_x_held), .CLK(clk), .RESET_B(reset_n), .Q(b_x_q));
   sg13g2_dfrbpq_1 b_x_n_capture (.D(b_x_n_held), .CLK(clk), .RESET_B(reset_n), .Q(b_x_n_q));
   sg13g2_dfrbpq_1 sae_capture (.D(sae_held), .CLK(clk), .RESET_B(reset_n), .Q(sae_q));
+  sg13g2_dfrbpq_1 y_capture (.D(y), .CLK(clk), .RESET_B(reset_n), .Q(y_q));
 endmodule
