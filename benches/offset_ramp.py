@@ -6,6 +6,7 @@ and fails unless the two methods agree within a millivolt, which is two stairs.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -111,6 +112,10 @@ def main(argv=None):
     parser.add_argument("folder", help="a run folder of the offset bench, with header.spice and cells.spice")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
+    # Outside signoff, ngspice takes signoff's start-up file of the same run, which loads the kit's compiled models.
+    start_up = folder.parents[2] / "spice" if len(folder.parents) > 2 else folder
+    if "SPICE_USERINIT_DIR" not in os.environ and (start_up / ".spiceinit").is_file():
+        os.environ["SPICE_USERINIT_DIR"] = str(start_up)
     work = folder / "ramp"
     work.mkdir(exist_ok=True)
     try:

@@ -334,6 +334,229 @@ all at the minimum length of 0.13 um):
      - 2 x 0.50
      - 2 x 0.84
 
+Sense-amplifier column
+----------------------
+
+cl_sa_or2_1 is one column of the PLA, with Y = A or not B sampled at SAE. Its
+pins take one rail each: A takes X of input A and B_N takes X_N of input B,
+so in pin values Y = A | B_N. While CLK is low, three PMOS precharge and
+equalise the bit-lines BL and BL_N and an NMOS on the inverted clock holds VG
+at VSS. When CLK rises, VG floats. A literal rail that rises turns on its leg
+(0.60 um), which pulls BL into VG, and REF turns on the reference leg (0.30 um),
+which pulls BL_N into VG. SAE then fires a StrongARM amplifier, whose outputs
+out1 and out2 set a NAND latch that drives Y. Y holds through precharge until
+the next rising edge of SAE, so the cell is described in Liberty as a
+flip-flop clocked by SAE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     - X rail of input A (type 1 leg)
+   * - B_N
+     - input
+     - X_N rail of input B (type 2 leg)
+   * - CLK
+     - input
+     - precharge while low, evaluation while high
+   * - REF
+     - input
+     - reference rail, no earlier than any literal
+   * - SAE
+     - input (clock)
+     - fires the amplifier, from cl_satim_1
+   * - Y
+     - output
+     - A | B_N at the last rising edge of SAE
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+VG carries a PMOS capacitor of 0.60 um by 0.30 um. It is small on purpose.
+When VG has risen to about a threshold below the gate rails, both legs cut
+off, and BL and BL_N stay where they are, so the differential holds while CLK
+is high. With a capacitor of 1.00 um by 0.50 um, VG took so much charge that
+BL, BL_N and VG met within about 1 ns at 1.2 V, and the decision was lost when
+SAE came late. The amplifier's NMOS input pair is 0.90 um by 0.28 um, its
+cross-coupled NMOS 0.80 um by 0.20 um, and an always-on NMOS keeper of
+0.15 um by 1.00 um joins the drains of the input pair. In each NAND gate the
+device driven by the amplifier sits next to VSS, so its gate sees the same
+load whichever state the latch holds.
+
+The cell has 30 devices in 30 sites. The layout puts an NMOS and a PMOS with
+different gates in one column where it can (split columns), and runs VG, the
+tail and x2 on a Metal1 lane under the NMOS strip. The area below is that of
+``signoff run signoff/clsense.toml`` at commit 494283e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Transistors
+     - Area (um2)
+     - Kit pair
+     - Pair area (um2)
+     - Ratio
+   * - cl_sa_or2_1
+     - 30
+     - 30
+     - 54.432
+     - sg13g2_nand2b_1 + sg13g2_dfrbp_1
+     - 61.690
+     - 0.882
+
+SAE to Y at an input slew of 96.6 ps and a load of 23.4 fF, from the Liberty
+files committed at 494283e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SAE to Y, rise and fall (ps)
+     - Y slew, rise and fall (ps)
+   * - typ_1p20V_25C
+     - 387, 421
+     - 263, 233
+   * - slow_1p08V_125C
+     - 617, 688
+     - 417, 387
+   * - fast_1p32V_m40C
+     - 267, 283
+     - 168, 161
+   * - typ_0p77V_25C
+     - 1224, 1530
+     - 784, 910
+   * - slow_0p693V_m40C
+     - 5105, 6127
+     - 2601, 3627
+
+The Liberty holds no setup or hold of A and B_N yet. They will be judged on Y
+against an opposing offset equal to the sense voltage, and signoff/pending
+lists them until then. ``signoff`` does not simulate constraints of a cell
+with a vector list, so the project's constraint bench will simulate them
+again.
+
+Sense voltage and benches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stated sense voltage is 100 mV, the min of the sense row in
+signoff/clsense.toml. The offset rows hold the amplifier's offset, over 30
+mismatch samples of every device of the cell, to a mean within 8 mV and a
+sigma of at most 22 mV, so that the mean plus 4 sigma plus a noise margin of
+4 mV is 100 mV. benches/offset.py drives BL and BL_N of the extracted cell
+from ideal sources, with CLK high and every leg off, and bisects
+V(BL_N) - V(BL) until Y flips, from both previous values of Y. It reports the
+flip point that lies farther from zero.
+
+benches/sense.sp drives the cell from cl_drv_1 drivers with their real fall,
+a REF driver with D tied high and cl_satim_1, with eight cells on SAE and with
+one cell on 2 fF of wire. Vector 0 turns no leg on, vector 1 (all inputs low)
+turns the B_N leg on, and vector 2 both legs. In vectors 1 and 2 the B_N pins
+take the REF rail itself, so the literal reaches 50 % exactly with REF at
+every corner. The bench runs three cycles from the DC operating point and
+prints V(BL_N) - V(BL) at SAE's 50 % crossing in the third, with the sign
+that a right decision gives, and whether the amplifier and Y decided right.
+The table gives that differential in mV, from the same run at 494283e on the
+extracted cells. A star marks a wrong or unresolved decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector, cells on SAE
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+     - typ_0p77V_25C
+     - slow_0p693V_m40C
+   * - 0, one
+     - 300
+     - 259
+     - 353
+     - 154
+     - 95
+   * - 0, eight
+     - 335
+     - 289
+     - 393
+     - 175
+     - 109
+   * - 1, one
+     - 108
+     - 114
+     - 103 *
+     - 64
+     - 55 *
+   * - 1, eight
+     - 115
+     - 120
+     - 104 *
+     - 65
+     - 58 *
+   * - 2, one
+     - 338
+     - 293
+     - 393
+     - 143
+     - 65 *
+   * - 2, eight
+     - 385
+     - 338
+     - 439
+     - 179
+     - 92
+
+The same run gave an offset mean of 106, 97 and 116 mV and a sigma of 21.6,
+21.3 and 21.9 mV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. On the
+schematic the mean is about 5 mV, so the layout adds nearly all of it. The
+extraction gives x2 0.43 fF and out2 0.60 fF more wiring capacitance than x1
+and out1, which slows the side that decides 1. A run of the extracted netlist
+without mismatch at typ_1p20V_25C gave 87 mV, and 15.5 mV with those two
+differences added to x1 and out1. This is why the cell decides 0 from a
+differential of 103 mV at fast_1p32V_m40C, and the amplifier needs a layout
+in which its two halves carry the same wiring. signoff/pending lists it. At
+slow_0p693V_m40C the amplifier does not resolve vector 1 within the CLK high
+time of 25 ns, and the differentials there fall short of the sense voltage.
+The reduced supply is provisional until the column mismatch bench sets it.
+
+The hand calculation, ``python -m benches.sense_hand --netlists extracted``,
+takes the leg currents from a DC run and the bit-line capacitances from an AC
+run at typ_1p20V_25C, one cell, vector 1, in a 20 ps window that starts 20 ps
+after REF's 50 % crossing. It gives 22.6 mV against 20.4 mV from the deck.
+The hand figure leaves out REF's and VG's coupling into the bit-lines, which is
+why it reads about 10 % high.
+
+The differential hardly depends on when SAE fires, because the legs cut off
+and the bit-lines hold. With one dummy leg in cl_satim_1 in place of three,
+SAE comes 83 to 162 ps earlier at slow_0p693V_m40C, and the one-leg
+differential falls by 2 to 5 mV. The sense bench therefore sets no lower
+bound on the leg count, which stays at three.
+
+The offset of one sample was found a second way, with ``python3
+benches/offset_ramp.py`` on the run folder of the first sample at
+typ_1p20V_25C. It steps the differential in 0.5 mV stairs with SAE fired once
+a stair, and found the flip at 91.25 and 85.75 mV from Y high and low, against
+90.82 and 86.13 mV from the bench's bisection.
+
+Three planted faults in tests/faults/ name the sense row, and in the run at
+494283e ``signoff`` caught all three. The reference leg at 0.60 um brought
+vector 1 down to 6.9 mV, and VG cut from its controller gave -73.9 mV in
+vector 0. cl_satim_1 cut to one dummy leg failed the row only at
+fast_1p32V_m40C, with 98.9 mV in vector 1 against 102.8 mV without the
+fault. At the slow corners it moves that vector by 2 to 5 mV, which the row
+does not see, so the catch rests on a margin of 3 mV at the fast corner.
+
+The characterisation of cl_sa_or2_1 alone, as ``taskset -c 0,1 python -m
+clsense.characterise --jobs 2 --cell cl_sa_or2_1 --corner NAME``, took 63
+transients at each corner (65 at slow_0p693V_m40C) and 74, 98, 76, 93 and
+109 s at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_0p77V_25C and
+slow_0p693V_m40C, 2.1 to 3.0 s a transient. Each transient walks the cell
+through the rows of its vector list at the step that ``signoff`` uses.
+
 Layout notes
 ------------
 

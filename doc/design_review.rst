@@ -2,15 +2,14 @@ Design review
 =============
 
 The clsense architecture went through three rounds of review (Design review
-of the plan) before the cells that the findings concern were built, and this
-page covers the first two. For each finding it gives the failing case, the
-change made to the plan, and the test that will show the change works. The
-third round changed some of these fixes again, so the clsense architecture,
-not this page, holds the rules as they now stand. At the time of writing the
-row frame, the layout flow, the two drivers (cl_drv_1 and cl_drv_2) with their
-Liberty files and the threshold study are built, and of what the findings need
-only the provisional reduced supply of finding 8 exists. Each row therefore
-names the build order step that will add its test.
+of the plan) before the cells that the findings concern were built. For each
+finding this page gives the failing case, the change made to the plan, and the
+test that shows the change works, or the build order step that will add it.
+The third round changed some of the earlier fixes again, so the clsense
+architecture, not this page, holds the rules as they now stand. At the time of
+writing the row frame, the layout flow, the drivers, cl_satim_1, the threshold
+and satim studies and the first logic cell, cl_sa_or2_1, with its sense and
+offset benches and three planted faults, are built.
 
 First review
 ------------
@@ -41,11 +40,11 @@ The sections named in the fix column are those of the clsense architecture.
      - The reference leg is gated by REF, a rail from a driver with D tied
        high that must reach 50 % no earlier than any literal of its group.
        The VG controller still switches on CLK (section The column).
-     - Fixed in the plan, not built yet
-     - Sense bench, one-leg vector with the literal and REF together, at all
-       corners, in build order step 5 (cl_sa_or2_1 and its benches). The
-       literal-to-REF data checks of the routed blocks come with build order
-       step 8 (mapper and adr4).
+     - Built in cl_sa_or2_1 (XN_REF on REF)
+     - The sense bench's vector 1 (all inputs low), in which the B_N pins take
+       the REF rail itself, so the literal arrives exactly with REF at every
+       corner. The literal-to-REF data checks of the routed blocks come with
+       build order step 8 (mapper and adr4).
    * - 2
      - cl_sa_andn2_1 at A = B = 1 with the B rail 40 ps behind A (loads of
        5 fF and 30 fF). BL discharges into the B rail while it is still low,
@@ -72,11 +71,11 @@ The sections named in the fix column are those of the clsense architecture.
        ``signoff`` does not simulate the constraints of a cell with vectors,
        so our constraint bench simulates each setup and hold again at one
        point, and the datasheet states this (section Characterisation).
-     - Fixed in the plan, not built yet
-     - ``signoff run`` logic on each logic cell with its vectors, and the
-       constraint bench, from build order step 5 (cl_sa_or2_1 and the
-       constraint bench). Steps 6 and 7 add the vectors of the other logic
-       cells.
+     - Built for cl_sa_or2_1
+     - ``signoff run`` logic on cl_sa_or2_1 with the vector list of its
+       [[cell]] entry in signoff/clsense.toml, which passes at all five
+       corners. The constraint bench follows in build order step 5, and steps
+       6 and 7 add the vectors of the other logic cells.
    * - 4
      - OpenSTA on a small block hold-checks the literal's rise (CLK through a
        driver) against the same SAE edge. The slack is -0.14 ns by
@@ -127,9 +126,12 @@ The sections named in the fix column are those of the clsense architecture.
        mode at SAE stays at least 0.15 V above the slow threshold, and the
        input pair has a gate area of about 0.3 µm² or more (section The
        column).
-     - Fixed in the plan, not built yet
-     - Sense and offset benches at all corners, build order step 5
-       (cl_sa_or2_1 and its benches).
+     - Built, with misses listed in signoff/pending
+     - The sense rows (sense, sense_reduced, sense_decision) and the offset
+       rows (offset_mean, offset_sigma). The MOS capacitor on VG turned out
+       to need 0.60 um by 0.30 um, much less than the 5 to 10 fF of the fix,
+       because a larger one lets BL, BL_N and VG share their charge until the
+       differential is gone (doc/cells.rst, section Sense-amplifier column).
    * - 8
      - Reduced supply taken as 0.57 V plus 100 mV. At 0.603 V, ss and -40 C
        the reference and leg currents are equal at a threshold offset of
@@ -152,9 +154,10 @@ The sections named in the fix column are those of the clsense architecture.
      - The fault names the sense row. There the all-inputs-low vector of
        cl_sa_or2_1, with the literal and REF together, must fall short of the
        sense voltage (section Planted faults).
-     - Fixed in the plan, not built yet
-     - The planted-fault entry that must fail the sense row, build order
-       step 5 (reference-leg fault).
+     - Built
+     - tests/faults/reference_leg_1w.patch, whose [[fault]] entry names the
+       sense row. With the reference leg at 0.60 um the differential of
+       vector 1 falls to 6 to 9 mV on the extracted cell.
    * - 10
      - Planted fault "VG left open". VG starts at 243 mV from leakage and
        still reaches 121 mV in cycle 1, so a one-cycle bench passes. In
@@ -164,9 +167,10 @@ The sections named in the fix column are those of the clsense architecture.
      - The sense bench starts from the DC operating point, runs three cycles
        and reports the third. The fault names the sense row (section Planted
        faults).
-     - Fixed in the plan, not built yet
-     - The planted-fault entry that must fail the sense row, build order
-       step 5 (VG fault).
+     - Built
+     - tests/faults/vg_left_open.patch, whose [[fault]] entry names the sense
+       row. The sense bench starts from the DC operating point and reports
+       the third of three cycles.
 
 The first review did not check the "satim cut to one leg" fault, because no
 design of cl_satim_1 existed to work on. It did not look at the layout of any
@@ -243,10 +247,11 @@ the parts involved is built.
      - The sense row runs with the heaviest SAE load and again with the
        lightest (one cell on a short wire), and N of cl_satim_1 is taken from
        the worse of the two (sections Cells and Benches and studies).
-     - Fixed in the plan, not built yet
-     - The sense row at both loads and every corner, build order step 5.
-       cl_satim_1 and its legs study are built (doc/studies/satim.rst), and
-       its leg count stays provisional until the sense row sets it.
+     - Built
+     - The sense rows run every vector with eight cells on SAE and with one
+       cell on 2 fF of wire. The differential hardly moves with the time of
+       SAE, so the satim fault is not caught and sets no leg count
+       (signoff/pending).
    * - 4
      - The StrongARM latch loses its pull-down when its input changes after
        the decision. With CLK held high after cl_sadff_1 has captured D = 1,
@@ -277,10 +282,11 @@ the parts involved is built.
        energy but no decision, and each logic cell's least CLK low time
        includes the driver delay, so the full precharge still fits after the
        rails have fallen (section The column).
-     - Fixed in the plan, not built yet
-     - The sense bench with the drivers' real fall, run at the least CLK low
-       time, and that low time in Liberty. Build order step 5 (cl_sa_or2_1
-       and the sense bench).
+     - Built in the sense bench, the low time not yet
+     - The sense bench drives every rail from cl_drv_1 with its real fall.
+       It runs at a fixed CLK low time (1.5 ns at 1.2 V, 15 ns at the reduced
+       supply) until the least CLK low time is characterised in build order
+       step 5 (constraints).
    * - 6
      - A driver fed by the previous stage moves its rail after that stage's
        SAE, while the CLK of the cells that it feeds may still be high. A
@@ -332,3 +338,77 @@ first drawn cut 73 % of those tracks over cl_drv_1 and 96 % over cl_drv_2
 exception, allowed where a cell cannot be drawn otherwise and listed in the
 datasheet with the tracks that it cuts. Both drivers have since been redrawn
 with no Metal2 at all, as the cell datasheet describes.
+
+Third review
+------------
+
+The third round gave the plan, as the second round had left it, to one
+reviewer who had no part in it. It ran short ngspice experiments on a
+stand-in column and StrongARM latch, so its numbers are indicative. Faults 2
+to 4 concern the constraints, the characterisation budget and the column
+mismatch bench, which come with the next part of build order step 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 9 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - 1
+     - The offset budget counted only the input pair. A cross-coupled NMOS
+       of 0.5 um by 0.13 um refers its threshold shift to the input almost
+       one to one, and a keeper adds to it, so 4 sigma is about 97 mV
+       against a one-leg differential of about 50 mV.
+     - high
+     - The offset bench mismatches every device of the amplifier, keeper
+       included. The latch devices get gate area, the keeper is long and
+       narrow, and the bit-line swing is sized for the resulting sense
+       voltage (section Sense amplifier and output).
+     - Built, with misses listed in signoff/pending
+     - The offset rows on every device of the extracted cell, and the sense
+       rows against the stated sense voltage of 100 mV. The cross-coupled
+       NMOS are 0.80 um by 0.20 um and the keeper 0.15 um by 1.00 um.
+   * - 2
+     - The differential at the SAE crossing overstates the margin near a
+       hold time, because the reference leg goes on pulling BL_N while the
+       amplifier integrates.
+     - medium
+     - Every constraint is judged on the resolved output against an
+       opposing offset equal to the sense voltage (section
+       Characterisation).
+     - Fixed in the plan, not built yet
+     - Characterisation and the constraint bench, build order step 5.
+   * - 3
+     - Several skews in one transient save only start-up time, so the
+       budget of about 45 transients a cell and corner does not hold.
+     - high
+     - Constraints by bisection at one clock slew, and the budget written
+       from the first logic cell's measured cost.
+     - The cost is measured (doc/cells.rst), the budget is not written yet
+     - The characterisation time that CI prints, build order step 5.
+   * - 4
+     - A common mode 0.15 V above the slow threshold forces the reduced
+       supply to 0.81 V or more, while the stand-in column decided at
+       0.68 V.
+     - medium
+     - A bench criterion replaces the rule: the amplifier and the NAND
+       latch resolve within the CLK high time with the opposing offset
+       applied.
+     - Fixed in the plan, not built yet
+     - The column mismatch bench and the sense rows at the reduced supply,
+       build order step 5.
+   * - 5
+     - Correct decisions of 30 fixed-seed samples cannot show a 4 sigma
+       failure rate.
+     - medium
+     - In each sample a search finds the differential at which the decision
+       flips, and 4 sigma is stated from the samples' mean and spread.
+     - Built for the offset bench
+     - benches/offset.py bisects V(BL_N) - V(BL) in each of 30 samples from
+       both previous values of Y, and the offset_mean and offset_sigma rows
+       hold the result. The column mismatch bench follows in build order
+       step 5.
