@@ -550,7 +550,8 @@ fast_1p32V_m40C, with 98.9 mV in vector 1 against 102.8 mV without the
 fault. At the slow corners it moves that vector by 2 to 5 mV, which the row
 does not see, so the catch rests on a margin of 3 mV at the fast corner.
 
-The characterisation of cl_sa_or2_1 alone, as ``taskset -c 0,1 python -m
+The characterisation of cl_sa_or2_1 alone, with the characteriser and
+extracted netlist of 494283e, as ``taskset -c 0,1 python -m
 clsense.characterise --jobs 2 --cell cl_sa_or2_1 --corner NAME``, took 63
 transients at each corner (65 at slow_0p693V_m40C) and 74, 98, 76, 93 and
 109 s at typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C, typ_0p77V_25C and

@@ -2,7 +2,6 @@
 
 import importlib.util
 import re
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -19,7 +18,6 @@ specification.loader.exec_module(offset)
 
 VDD = 1.2
 LAST_STEP_MV = 2 * offset.SEARCH_MV / 2 ** offset.STEPS
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # Budget
@@ -147,7 +145,6 @@ def printed(output):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
 
 
-@needs_ngspice
 @pytest.mark.parametrize("flip_high, flip_low", [(12.5, -30.0), (-30.0, 12.5)])
 def test_both_previous_states_in_both_orders(tmp_path, capsys, flip_high, flip_low):
     assert offset.main(comparator(tmp_path, flip_high, flip_low)) == 0
@@ -157,7 +154,6 @@ def test_both_previous_states_in_both_orders(tmp_path, capsys, flip_high, flip_l
     assert figures["offset_mv"] == pytest.approx(-30.0, abs=LAST_STEP_MV)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("sign", [1, -1])
 def test_flip_just_inside_the_search_range_is_found(tmp_path, capsys, sign):
     flip = sign * (offset.SEARCH_MV - 2 * LAST_STEP_MV)
@@ -165,7 +161,6 @@ def test_flip_just_inside_the_search_range_is_found(tmp_path, capsys, sign):
     assert printed(capsys.readouterr().out)["offset_mv"] == pytest.approx(flip, abs=LAST_STEP_MV)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("sign, words", [(1, "above the search range"), (-1, "below the search range")])
 def test_flip_just_outside_the_search_range_fails(tmp_path, capsys, sign, words):
     flip = sign * (offset.SEARCH_MV + 2 * LAST_STEP_MV)
@@ -175,7 +170,6 @@ def test_flip_just_outside_the_search_range_fails(tmp_path, capsys, sign, words)
     assert "offset_mv" not in output.out
 
 
-@needs_ngspice
 def test_failed_simulation_exits_non_zero(tmp_path, capsys):
     arguments = comparator(tmp_path, 0.0, 0.0)
     Path(arguments[1]).write_text(f".param vdd={VDD}\n.include nokit_models.lib\n")
@@ -217,7 +211,6 @@ def test_run_that_fails_again_or_otherwise_fails(tmp_path, monkeypatch, logs, co
 
 # Second method
 
-@needs_ngspice
 def test_staircase_finds_both_flip_points_of_an_ideal_comparator(tmp_path, capsys, monkeypatch):
     monkeypatch.syspath_prepend(str(REPO / "benches"))
     import offset_ramp
