@@ -2,7 +2,7 @@
 
 clsense is a library of clocked sense-amplifier cells for IHP SG13G2 that drop into sg13g2_stdcell rows. Each logic cell is one column of the logic-cell-embedded dual-rail PLA, sized for sg13_lv devices at 1.2 V and at a reduced near-threshold supply. The cells are drawn for least area.
 
-The library so far holds the row frame read from the kit, the layout flow, the dual-rail literal drivers, the sense-enable timer cl_satim_1 and the first logic cell cl_sa_or2_1, which keep Metal2 free for the router, with their Liberty files at the three 1.2 V corners and the two corners of the reduced supply, and a small routed block that uses them. The threshold study sets the provisional reduced supply, and the satim legs study measures the timer's delay against its number of dummy legs. `signoff run` simulates the sense bench (benches/sense.sp) and the offset bench (benches/offset.py) and plants the faults of tests/faults/. The datasheet is doc/cells.rst, the studies are doc/studies/vth.rst and doc/studies/satim.rst, and the design review is doc/design_review.rst.
+The library so far holds the row frame read from the kit, the layout flow, the dual-rail literal drivers, the sense-enable timer cl_satim_1 and the first logic cell cl_sa_or2_1, which keep Metal2 free for the router, with their Liberty files at the three 1.2 V corners and the two corners of the reduced supply, and a small routed block that uses them. The threshold study sets the provisional reduced supply, and the satim legs study measures the timer's delay against its number of dummy legs. `signoff run` simulates the sense bench (benches/sense.sp), the offset bench (benches/offset.py) and the column bench (benches/column.py), and plants the faults of tests/faults/. The datasheet is doc/cells.rst, the studies are doc/studies/vth.rst and doc/studies/satim.rst, and the design review is doc/design_review.rst.
 
 ## Requirements
 
@@ -37,7 +37,7 @@ The schematic, cells/NAME/NAME.spice, is written directly and is the one source 
 | tech/ | the row frame read from the kit |
 | studies/ | the settings of the threshold and satim studies and their generated results |
 | blocks/ | OpenROAD runs on the row cells: the pin-access check and the rowtest block |
-| benches/ | the sense and offset benches that `signoff run` simulates, and the sense bench's hand calculation (`python -m benches.sense_hand`) |
+| benches/ | the sense, offset and column benches that `signoff run` simulates, and the sense bench's hand calculation (`python -m benches.sense_hand`) |
 | lef/ | committed LEF abstracts, compared with the rebuilt ones |
 | lib/ | committed Liberty files, one for each corner, compared with the rebuilt ones |
 | signoff/ | configuration, locked limits and the pending list |
