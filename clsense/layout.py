@@ -167,7 +167,7 @@ class CellLayout:
 
     # placement
     def place(self, n_row, p_row, pitches, left, bare=(), lift=0.0, lifted=None, drop=0.0, dropped=None,
-              split=(), single=()):
+              split=(), single=(), low=()):
         """Places the strips. lift raises the NMOS strip and drop lowers the PMOS strip, to make
         room for a poly bridge below or above them, in the span of columns from the first to the
         last device named in lifted or dropped (all columns by default). Either may also map
@@ -175,7 +175,8 @@ class CellLayout:
         each column whose NMOS and PMOS have different gates. The regions of the nets in single
         get one contact, which sits at the channel side for a signal net, to leave room for a
         Metal1 wire between the diffusion and the rail, and at the rail side for VDD or VSS, to
-        leave the rest of a wide diffusion to wires in the channel."""
+        leave the rest of a wide diffusion to wires in the channel. A net in low also has one
+        contact, but at the rail side, so that a wire can pass close over its diffusion."""
         devices = self.subcircuit.devices
         self.n_strip = Strip("n", n_row, devices)
         self.p_strip = Strip("p", p_row, devices)
@@ -202,6 +203,13 @@ class CellLayout:
                 raise PlanError(f"{n_device.name} and {p_device.name} share a column but not a gate")
         self.bare = set(bare)
         self.single = set(single)
+        self.low = set(low)
+        for net in self.low:
+            if net in self.single or net in ("VDD", "VSS"):
+                raise PlanError(f"low names {net}, which is a rail or already has its single contact")
+            if not any(net in (region.left_net, region.right_net)
+                       for strip in (self.n_strip, self.p_strip) for region in strip.regions):
+                raise PlanError(f"low names {net}, which has no region in either strip")
 
         x = left + self.diffusion_end(self.column_device(0))
         self.columns = [x]
@@ -415,12 +423,14 @@ class CellLayout:
                 number = int((y1 - y0 - 2 * CONTACT_IN_ACTIV + CONTACT_SPACE + 1e-9) // (CONTACT + CONTACT_SPACE))
                 if number < 1:
                     raise PlanError(f"{kind} strip: region {index} is too narrow for a contact")
-                if net in self.single:
+                if net in self.single or net in self.low:
                     number = 1
                 span = number * CONTACT + (number - 1) * CONTACT_SPACE
                 start = (y0 + y1 - span) / 2
                 if net in self.single:
                     start = y1 - CONTACT_IN_ACTIV - span if kind == "n" else y0 + CONTACT_IN_ACTIV
+                if net in self.low:
+                    start = y0 + CONTACT_IN_ACTIV if kind == "n" else y1 - CONTACT_IN_ACTIV - span
                 # Contacts to a rail sit at the rail's side of the diffusion, which keeps the
                 # strip out of the channel.
                 if net == rail_net:

@@ -438,6 +438,28 @@ def test_nets_with_a_single_contact(devices):
         assert [box.bottom for box in found] == [um(bottom)]
 
 
+def test_nets_with_a_low_contact(devices):
+    cell = CellLayout("test_inor", INVERTER_NOR, ROW, devices, sites=5)
+    cell.frame()
+    cell.place(N_ROW, P_ROW, pitches=[0.51, 0.51], left=0.2, bare=["stack"], low=["Z"])
+    contacts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layers.CONT)))
+    # at the rail side of each diffusion: above the NMOS strip's bottom, under the PMOS strip's top
+    for kind, index, bottom in (("n", 2, 0.48 + 0.07), ("p", 3, 3.30 - 0.07 - 0.16)):
+        x = cell.contact_x(kind, index, "Z")
+        found = [polygon.bbox().bottom for polygon in contacts.each()
+                 if polygon.bbox().center().x == um(x) and (polygon.bbox().bottom > um(2.0)) == (kind == "p")]
+        assert found == [um(bottom)]
+    # The NMOS strip's Metal1 ends 0.18 um under a wire at 1.02 um, so such a wire clears it.
+    assert cell.strip_ends[("n", 2, "Z")][2] == pytest.approx(1.02 - 0.08 - 0.18)
+
+
+@pytest.mark.parametrize("options", [{"low": ["Z"], "single": ["Z"]}, {"low": ["VSS"]}, {"low": ["W"]}])
+def test_low_contact_of_a_rail_a_single_net_or_an_unknown_net_fails(devices, options):
+    cell = CellLayout("test_inor", INVERTER_NOR, ROW, devices, sites=5)
+    with pytest.raises(PlanError, match="low names"):
+        cell.place(N_ROW, P_ROW, pitches=[0.51, 0.51], left=0.2, bare=["stack"], **options)
+
+
 def test_break_between_regions_of_one_net(tmp_path):
     fake_device(tmp_path, "sg13_lv_nmos", 0.5, 0.13)
     fake_device(tmp_path, "sg13_lv_pmos", 0.84, 0.13)

@@ -13,8 +13,9 @@ XN_CLKINV clk_b CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XP_CLKINV clk_b CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XN_VG VG clk_b VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XP_VGCAP VDD VG VDD VDD sg13_lv_pmos w=0.60u l=0.30u
-* StrongARM amplifier with the keeper across its input pair's drains
-XN_TAIL tail SAE VSS VSS sg13_lv_nmos w=0.90u l=0.13u
+* StrongARM amplifier with the keeper across its input pair's drains, its tail in two fingers
+XN_TAILa tail SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XN_TAILb tail SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XN_IN1 x1 BL tail VSS sg13_lv_nmos w=0.90u l=0.28u
 XN_IN2 x2 BL_N tail VSS sg13_lv_nmos w=0.90u l=0.28u
 XN_KEEP x1 VDD x2 VSS sg13_lv_nmos w=0.15u l=1.00u

@@ -1,23 +1,31 @@
-# cl_sa_or2_1 placement and wiring plan: legs and precharge, input pair, amplifier latch, NAND latch
+# cl_sa_or2_1 placement and wiring plan: legs and precharge, amplifier in two mirror halves, NAND latch
 
-from clsense.layout import CONTACT, POLY_AROUND_CONTACT, POLY_SPACE
+from clsense import layers
+from clsense.layout import CONTACT, POLY_AROUND_CONTACT, box
 
-SITES = 30
+PAD = CONTACT / 2 + POLY_AROUND_CONTACT
 
-N_ROW = ("clk_b XN_CLKINV VSS XN_VG VG XN_LEGB BL XN_LEGA VG XN_REF BL_N - VSS XN_TAIL tail | "
-         "x1 XN_IN1 tail XN_IN2 x2 XN_KEEP x1 XN_LATCH1 out1 - - - out2 XN_LATCH2 x2 | "
+SITES = 33
+
+# The amplifier's halves mirror each other about the keeper: LATCH, IN, TAIL finger, then the
+# keeper between two diffusion breaks, and the same columns in reverse order on the right.
+N_ROW = ("clk_b XN_CLKINV VSS XN_VG VG XN_LEGB BL XN_LEGA VG XN_REF BL_N - "
+         "out1 XN_LATCH1 x1 XN_IN1 tail XN_TAILa VSS | x1 XN_KEEP x2 | VSS XN_TAILb tail XN_IN2 x2 XN_LATCH2 out2 | "
          "VSS XN_RESETL n_stack XN_NHOLD y_n | VSS XN_SET y_stack XN_YHOLD Y")
-P_ROW = ("clk_b XP_CLKINV VDD - VDD XP_PREBL BL XP_EQ BL_N XP_PREBLN VDD XP_VGCAP VDD - - - VDD XP_RESET4 x2 | "
-         "VDD XP_RESET3 x1 | VDD XP_RESET1 out1 XP_LATCH1 VDD XP_LATCH2 out2 XP_RESET2 VDD | "
-         "VDD XP_RESETL y_n XP_NHOLD VDD XP_SET Y XP_YHOLD VDD")
-SPLIT = ["XN_LEGB", "XN_LEGA", "XN_REF", "XN_IN2", "XN_KEEP", "XN_LATCH1", "XN_LATCH2"]
+P_ROW = ("clk_b XP_CLKINV VDD - VDD XP_PREBL BL XP_EQ BL_N XP_PREBLN VDD XP_VGCAP VDD | "
+         "VDD XP_LATCH1 out1 XP_RESET1 VDD XP_RESET3 x1 - x2 XP_RESET4 VDD XP_RESET2 out2 XP_LATCH2 VDD "
+         "XP_RESETL y_n XP_NHOLD VDD XP_SET Y XP_YHOLD VDD")
+SPLIT = ["XN_LEGB", "XN_LEGA", "XN_REF", "XN_IN1", "XN_IN2"]
 BARE = ["n_stack", "y_stack"]
 
-# The narrow reference leg and the keeper are lifted so that their contacts clear the Metal1
-# lane under the strip.
+# Column indices
+CAPACITOR = 5
+LATCH1, IN1, TAILA, KEEPER, TAILB, IN2, LATCH2 = range(6, 13)
+RESETL = 13
+
+# The reference leg is lifted so that its contact clears the VG lane, and the keeper so that its
+# contacts clear the tail's lane, both under the NMOS strip.
 LANE_LIFT = 0.30
-# PMOS gates under a poly bar above the strip
-BAR_DROP = 0.23
 
 # Room added to the least pitches, by the index of the column on the left
 ROOM = {
@@ -25,12 +33,19 @@ ROOM = {
     1: 0.07,    # B_N's contact clear of the clk_b gate line
     3: 0.14,    # A's contact clear of REF's gate line
     4: 0.67,    # BL's jumper contact between BL_N and the MOS capacitor's gate
-    5: 0.33,    # the MOS capacitor's gate down to the lane, clear of the tail's diffusion
-    8: 0.22,    # x2's jumper clear of the keeper's gate
-    16: 0.07,   # y_n's contacts on YHOLD clear of SET's gate
+    6: 0.06,    # IN1's diffusion clear of LATCH1's gate line, and out2's contact clear of IN1's gate
+    7: 0.03,    # IN1's diffusion clear of TAILa's gate line
+    10: 0.03,   # IN2's diffusion clear of TAILb's gate line
+    11: 0.06,   # LATCH2's gate line clear of IN2's diffusion
+    15: 0.07,   # y_n's contacts on YHOLD clear of SET's gate
 }
-# The latch columns, by the index of the first
-LATCH = 10
+# out1's riser between the MOS capacitor and LATCH1, and how far short of the legs its stub ends
+RISER_LEFT = 0.72
+RISER_RIGHT = 0.66
+STUB_TRIM = 0.07
+# From each TAIL finger to the keeper: the tail's drop to the lane, the x jumper and out2's step
+TAIL_TO_KEEPER = 1.98
+TAIL_DROP = 0.65
 
 # Channel heights of the legs
 CLOCK_BAR = 1.21
@@ -39,67 +54,61 @@ LEGS = 1.32
 REF = 1.80
 BL_JUMPER = 2.20
 BL_N_CROSSING = 2.22
-BL_N_EXIT = 1.60
 
-# BL's jumper steps down this far right of BL_N's riser and ends further on, and BL_N rises
-# to the input pair beyond that
+# BL's jumper steps down this far right of BL_N's contact and ends further on
 BL_STEP = 0.26
 BL_OFFSET = 0.45
-BL_END = 2.00
-BL_N_RISE = 0.84
+BL_END = 2.06
 
-# Channel heights of the input pair and keeper
-SAE_PIN = 1.60
-X2_LOW = 1.60
-X1 = 1.94
-X2_HIGH = 2.28
-BL_N = 2.28
-BL = 2.62
-KEEPER = 2.28
+# Channel tracks of the amplifier. tail runs lowest, over the TAIL fingers' VSS contacts; x1 and
+# x2 above it, then four tracks for the bit-lines and the outputs. Left of the axis the
+# tracks carry BL_N, out2, BL and out1; right of it BL_N, out1 and out2, so that each output has
+# the other's place in the other half.
+TAIL = 1.02
+X = 1.36
+TRACKS = (1.70, 2.04, 2.38, 2.72)
+BL_N, LOW, BL, HIGH = TRACKS
+# SAE's contacts on its bar over the PMOS strip, and how far down their Metal1 reaches
+SAE_CONTACT = 3.30
+SAE_LOW = 2.98
+# The outputs change places about the axis: out1 steps down on a short poly jumper left of the
+# keeper's gate, out2 rises over it on a poly jumper right of the keeper's gate, and out1 then
+# drops to out2's former track.
+STEP = 0.83
+OUT1_DROP = 1.25
+# The x jumpers' upper contacts, above the top track
+X_HIGH = 3.06
+KEEPER_VDD = 3.06
 
-# A gate contact moved sideways over a region that keeps out of the channel
-CONTACT_SHIFT = 0.185
-
-# The Metal1 lane under the NMOS strip, for VG, tail and x2, far enough from the VSS rail for
-# the space of long parallel lines (M1.e)
+# The Metal1 lane under the NMOS strip, for VG and tail, far enough from the VSS rail for the
+# space of long parallel lines (M1.e)
 LANE = 0.52
 LANE_REACH = 0.94
 
-# Channel heights of the latches. The NAND latch takes y_n low and Y above it on either side,
-# with out2 between.
+# Channel heights of the NAND latch: y_n low and Y above it on either side, with out2 between
 BRIDGES = 1.45
 Y_N_LOW = 1.20
 Y_LOW = 1.54
 OUT2 = 1.88
-LATCH_OUT2 = 1.75
-OUT1 = 2.23
 Y_N_HIGH = 2.22
 Y_HIGH = 2.56
+
+# A gate contact moved sideways over a region that keeps out of the channel
+CONTACT_SHIFT = 0.185
 
 
 def draw(cell):
     pitches = cell.least_pitches(N_ROW, P_ROW, bare=BARE)
     for index, extra in ROOM.items():
         pitches[index] += extra
-    pitches[LATCH:LATCH + 3] = latch_pitches(cell)
+    pitches[CAPACITOR] = max(pitches[CAPACITOR], RISER_LEFT + RISER_RIGHT)
+    pitches[TAILA] = pitches[KEEPER] = max(pitches[TAILA], TAIL_TO_KEEPER)
     cell.place(N_ROW, P_ROW, pitches=pitches, left=0.11, split=SPLIT, bare=BARE,
                lift={("XN_REF", "XN_REF"): LANE_LIFT, ("XN_KEEP", "XN_KEEP"): LANE_LIFT},
-               drop={("XP_RESET1", "XP_RESET2"): BAR_DROP},
-               single=["BL", "BL_N", "x1", "out1", "out2", "VDD"])
+               single=["BL", "BL_N", "out1", "out2", "VDD"], low=["x1", "x2"])
     legs(cell)
-    input_pair(cell)
-    latch(cell)
+    amplifier(cell)
     output_latch(cell)
-
-
-def latch_pitches(cell):
-    """Each drain region of the latch's NMOS sits under the PMOS region of the same net, and the
-    two PMOS gate contacts between them keep the poly space to the other gate."""
-    devices = cell.subcircuit.devices
-    nmos, reset, pmos = devices["XN_LATCH1"], devices["XP_RESET1"], devices["XP_LATCH1"]
-    aligned = nmos.length + 2 * cell.contact_offset(nmos) + (pmos.length - reset.length) / 2
-    between = CONTACT_SHIFT + CONTACT / 2 + POLY_AROUND_CONTACT + POLY_SPACE + pmos.length / 2
-    return [aligned, max(between, pmos.length + 2 * cell.contact_offset(pmos)), aligned]
 
 
 def lane(cell, net, regions, contacts=()):
@@ -138,99 +147,131 @@ def legs(cell):
     capacitor = cell.gate("XP_VGCAP", LANE)
     lane(cell, "VG", [2, 4], [capacitor])
 
-    # BL straight across, then under BL_N on a poly jumper to the input pair
+    # BL straight across, then under BL_N on a poly jumper, and up to its track
     cell.through(3, "BL")
     # The jumper steps down past BL_N's drain, to keep its end contact under the MOS capacitor.
-    bl = cell.contact_x("n", 5, "BL_N") + BL_OFFSET
-    step = cell.contact_x("n", 5, "BL_N") + BL_STEP
+    bl_n = cell.contact_x("n", 5, "BL_N")
+    bl = bl_n + BL_OFFSET
+    step = bl_n + BL_STEP
     cell.jumper("BL", (cell.contact_x("n", 3), BL_JUMPER), (step, BL_JUMPER), (step, BL_END), (bl, BL_END))
-    cell.metal1("BL", bl - 0.08, BL_END, bl + 0.08, BL + 0.08)
+    cell.metal1("BL", bl - 0.13, BL_END, bl + 0.13, BL + 0.08)
 
-    # BL_N from the reference leg's drain up to the equaliser
+    # BL_N from the reference leg's drain up to the equaliser, and out on its track
     cell.extend("n", 5, BL_N_CROSSING)
     cell.extend("p", 4, BL_N_CROSSING)
-    cell.wire("BL_N", BL_N_CROSSING, cell.contact_x("p", 4), cell.contact_x("n", 5))
+    cell.wire("BL_N", BL_N_CROSSING, cell.contact_x("p", 4), bl_n)
 
 
-def input_pair(cell):
-    # BL_N leaves the legs low, rises beside BL's jumper and lands on IN2
-    bl_n = cell.gate("XN_IN2", BL_N, dx=-CONTACT_SHIFT)
-    rise = cell.contact_x("n", 5, "BL_N") + BL_N_RISE
-    cell.wire("BL_N", BL_N_EXIT, cell.contact_x("n", 5, "BL_N"), rise + 0.08)
-    cell.metal1("BL_N", rise - 0.08, BL_N_EXIT - 0.08, rise + 0.08, BL_N + 0.08)
-    cell.wire("BL_N", BL_N, rise - 0.08, bl_n)
+def amplifier(cell):
+    left = cell.columns[LATCH1]
+    axis = cell.columns[KEEPER]
 
-    # BL over everything to IN1, whose contact leans left to keep its poly clear of IN2's
-    bl = cell.gate("XN_IN1", BL, dx=-0.03)
-    cell.wire("BL", BL, cell.contact_x("n", 5, "BL_N") + BL_OFFSET, bl)
+    # out1 rises beside LATCH1 on a poly jumper under the bit-lines, crosses LATCH1's gate on
+    # top and drops onto its PMOS drains; out2 mirrors it on the right in Metal1, since no
+    # track passes there.
+    riser = left - RISER_RIGHT
+    out1_n = cell.contact_x("n", LATCH1, "out1")
+    cell.extend("n", LATCH1, X, "out1")
+    cell.wire("out1", X, riser, out1_n)
+    cell.jumper("out1", (riser, X), (riser, HIGH))
+    # out2 passes through the NAND latch on its way to SET, while out1 reaches RESETL on a short
+    # poly bridge, so out1 gets a stub over the MOS capacitor and BL_N's precharge device to match.
+    stub = cell.contact_x("p", 4) + 0.13 + 0.18
+    cell.wire("out1", HIGH, stub + STUB_TRIM, riser)
+    cell.extend("p", IN1, HIGH, "out1")
+    out2_n = cell.contact_x("n", RESETL, "out2")
+    cell.extend("n", RESETL, HIGH, "out2")
+    cell.extend("p", LATCH2, HIGH, "out2")
 
-    # SAE: the tail's gate runs up to the bar over the reset devices, and takes the pin
-    cell.bridge_above("XN_TAIL", "XP_RESET2")
+    # the cross-coupled gates, each reached over the region on the axis side
+    out2_gate = cell.gate("XN_LATCH1", LOW, dx=CONTACT_SHIFT)
+    out1_gate = cell.gate("XN_LATCH2", LOW, dx=-CONTACT_SHIFT)
+
+    # x1 and x2 just above the tail, each from its LATCH region to the keeper, and up to its
+    # reset device on a jumper under every track
+    x_jumpers = []
+    for side, (latch_region, keeper_region, tail_column, reset_region) in (
+            ("x1", (IN1, KEEPER, TAILA, KEEPER)), ("x2", (LATCH2, TAILB, TAILB, TAILB))):
+        sign = 1 if side == "x1" else -1
+        jumper = cell.columns[tail_column] + sign * TAIL_DROP
+        x_jumpers.append(jumper)
+        cell.extend("n", latch_region, X, side)
+        cell.extend("n", keeper_region, X, side)
+        ends = [cell.contact_x("n", latch_region, side), cell.contact_x("n", keeper_region, side), jumper]
+        cell.wire(side, X, min(ends), max(ends))
+        cell.jumper(side, (jumper, X), (jumper, X_HIGH))
+        reset = cell.contact_x("p", reset_region, side)
+        cell.extend("p", reset_region, X_HIGH, side)
+        cell.wire(side, X_HIGH, min(reset, jumper), max(reset, jumper))
+
+    # tail over the TAIL fingers' VSS contacts, and under the keeper on the lane
+    tail_left, tail_right = cell.contact_x("n", TAILA, "tail"), cell.contact_x("n", IN2, "tail")
+    cell.extend("n", TAILA, TAIL)
+    cell.extend("n", IN2, TAIL)
+    for start, drop in ((tail_left, x_jumpers[0]), (tail_right, x_jumpers[1])):
+        cell.wire("tail", TAIL, min(start, drop) - 0.08, max(start, drop) + 0.08)
+        cell.metal1("tail", drop - 0.08, LANE - 0.08, drop + 0.08, TAIL)
+    cell.wire("tail", LANE, x_jumpers[0] - 0.08, x_jumpers[1] + 0.08)
+
+    # the keeper's gate up to VDD through the empty PMOS column
+    keeper = cell.gate("XN_KEEP", KEEPER_VDD)
+    cell.metal1("VDD", keeper - 0.13, KEEPER_VDD - 0.08, keeper + 0.13, cell.row["rails"]["vdd"]["lower_y"])
+
+    # BL to IN1, BL_N to IN2 and on as far as out2's riser, as it comes from out1's on the left
+    leg = cell.contact_x("n", 5, "BL_N")
+    bl = cell.gate("XN_IN1", BL)
+    cell.wire("BL", BL, leg + BL_OFFSET - 0.08, bl)
+    cell.gate("XN_IN2", BL_N)
+    cell.wire("BL_N", BL_N, leg - 0.13, out2_n - 0.39)
+
+    # the outputs change places about the axis
+    cell.wire("out1", HIGH, riser, axis - STEP)
+    cell.jumper("out1", (axis - STEP, HIGH), (axis - STEP, BL))
+    # The jumper's two pads are one track apart, so the notch between them is filled.
+    cell.add_poly("out1", box(axis - STEP - PAD, BL, axis - STEP + PAD, HIGH), field=True)
+    cell.wire("out1", BL, axis - STEP, axis + OUT1_DROP + 0.08)
+    cell.metal1("out1", axis + OUT1_DROP - 0.08, LOW - 0.08, axis + OUT1_DROP + 0.08, BL + 0.08)
+    cell.wire("out1", LOW, axis + OUT1_DROP - 0.08, out1_gate + 0.13)
+    cell.wire("out2", LOW, out2_gate - 0.13, axis + STEP)
+    cell.jumper("out2", (axis + STEP, LOW), (axis + STEP, HIGH))
+    cell.wire("out2", HIGH, axis + STEP, out2_n)
+
+    # SAE over the reset devices. Its pin sits on the bar over the empty PMOS column right of the
+    # keeper's gate, and a matching pad on the left keeps the outputs' couplings to it equal.
     cell.bridge_above("XP_RESET1", "XP_RESET2")
-    sae = cell.gate("XN_TAIL", SAE_PIN, dx=CONTACT_SHIFT)
-    cell.metal1("SAE", sae - 0.13, SAE_PIN - 0.08, sae + 0.13, SAE_PIN + 0.42)
-    cell.pin("SAE", sae, SAE_PIN)
-
-    # tail on the lane from the tail device to the input pair
-    lane(cell, "tail", [7, 8])
-
-    # x1 from IN1 across to the keeper and LATCH1, and up to RESET3
-    cell.extend("n", 7, X1, "x1")
-    cell.extend("n", 10, X1)
-    cell.extend("p", 10, X1, "x1")
-    cell.wire("x1", X1, cell.contact_x("n", 7, "x1"), cell.contact_x("n", 10))
-
-    # x2 on the lane to LATCH2, and up to RESET4 on a jumper under x1
-    lane(cell, "x2", [9, 14])
-    x2 = cell.contact_x("n", 9)
-    cell.extend("n", 9, X2_LOW)
-    cell.jumper("x2", (x2, X2_LOW), (x2, X2_HIGH))
-    cell.extend("p", 9, X2_HIGH, "x2")
-    cell.wire("x2", X2_HIGH, cell.contact_x("p", 9, "x2"), x2)
-
-    # the keeper's gate on VDD from RESET3's source
-    vdd = cell.contact_x("p", 9, "VDD")
-    cell.extend("p", 9, KEEPER, "VDD")
-    cell.gate("XN_KEEP", KEEPER, dx=vdd - cell.x("XN_KEEP"))
-
-
-def latch(cell):
-    # out1 and out2 straight across
-    cell.through(11, "out1")
-    cell.through(13, "out2")
-
-    # each output on the gate of the other side: out2 on LATCH1's PMOS, whose gate joins the
-    # NMOS under out1, and out1 on LATCH2's PMOS, joined under out2 to LATCH2 and RESETL
-    cell.bridge("XN_LATCH1", "XP_LATCH1", BRIDGES)
-    cell.bridge("XP_LATCH2", "XN_LATCH2", BRIDGES)
-    cell.bridge("XN_LATCH2", "XN_RESETL", BRIDGES)
-    out2 = cell.gate("XP_LATCH1", LATCH_OUT2, dx=CONTACT_SHIFT)
-    out1 = cell.gate("XP_LATCH2", OUT1, dx=-CONTACT_SHIFT)
-    cell.wire("out1", OUT1, cell.contact_x("n", 11), out1)
-    cell.wire("out2", LATCH_OUT2, out2, cell.contact_x("n", 13))
+    for side in (-1, 1):
+        x = axis + side * STEP
+        cell.add_poly("SAE", box(x - PAD, SAE_CONTACT - PAD, x + PAD, cell.row["taps"]["well"]["lower_y"] - 0.07),
+                      field=True)
+        cell.rect(layers.CONT, x - CONTACT / 2, SAE_CONTACT - CONTACT / 2, x + CONTACT / 2, SAE_CONTACT + CONTACT / 2)
+        cell.metal1("SAE", x - 0.13, SAE_LOW, x + 0.13, SAE_CONTACT + 0.08)
+    cell.pin("SAE", axis + STEP, SAE_CONTACT)
 
 
 def output_latch(cell):
-    # out2 on SET
+    # out1 on RESETL through LATCH2's gate line
+    cell.bridge("XN_LATCH2", "XN_RESETL", BRIDGES)
+
+    # out2 from its riser to SET
     set_gate = cell.gate("XN_SET", OUT2, dx=-CONTACT_SHIFT)
-    cell.wire("out2", OUT2, cell.contact_x("n", 13), set_gate)
+    cell.wire("out2", OUT2, cell.contact_x("n", RESETL, "out2"), set_gate)
 
     # The NMOS and PMOS drains of y_n, and those of Y, meet only through the gate line of the
     # latch device they drive, which carries each net across the other's wires.
 
     # y_n from NHOLD's drains to YHOLD's gate, low and high
-    cell.extend("n", 16, Y_N_LOW, "y_n")
+    cell.extend("n", 15, Y_N_LOW, "y_n")
     low = cell.gate("XN_YHOLD", Y_N_LOW, dx=-CONTACT_SHIFT)
-    cell.wire("y_n", Y_N_LOW, cell.contact_x("n", 16, "y_n"), low)
-    cell.extend("p", 15, Y_N_HIGH)
+    cell.wire("y_n", Y_N_LOW, cell.contact_x("n", 15, "y_n"), low)
+    cell.extend("p", 14, Y_N_HIGH)
     high = cell.gate("XN_YHOLD", Y_N_HIGH, dx=-CONTACT_SHIFT)
-    cell.wire("y_n", Y_N_HIGH, cell.contact_x("p", 15), high)
+    cell.wire("y_n", Y_N_HIGH, cell.contact_x("p", 14), high)
 
     # Y from SET and YHOLD's drains to NHOLD's gate, low and high, and the pin
-    cell.extend("n", 18, Y_LOW)
+    cell.extend("n", 17, Y_LOW)
     low = cell.gate("XN_NHOLD", Y_LOW, dx=CONTACT_SHIFT)
-    cell.wire("Y", Y_LOW, low, cell.contact_x("n", 18))
-    cell.extend("p", 17, Y_HIGH)
+    cell.wire("Y", Y_LOW, low, cell.contact_x("n", 17))
+    cell.extend("p", 16, Y_HIGH)
     high = cell.gate("XN_NHOLD", Y_HIGH, dx=CONTACT_SHIFT)
-    cell.wire("Y", Y_HIGH, high, cell.contact_x("p", 17))
-    cell.pin("Y", cell.contact_x("n", 18), Y_LOW)
+    cell.wire("Y", Y_HIGH, high, cell.contact_x("p", 16))
+    cell.pin("Y", cell.contact_x("n", 17), Y_LOW)
