@@ -273,6 +273,11 @@ def worse(offsets):
     return max(offsets.values(), key=abs)
 
 
+def centre(offsets):
+    """Midway between the flip points from Y high and Y low, which a symmetric amplifier puts at zero."""
+    return (offsets["high"] + offsets["low"]) / 2
+
+
 # Run
 
 def simulate(folder, name, text):
@@ -324,6 +329,7 @@ def main(argv=None):
     print(f"offset_from_high_mv = {offsets['high']:.4f}")
     print(f"offset_from_low_mv = {offsets['low']:.4f}")
     print(f"offset_mv = {worse(offsets):.4f}")
+    print(f"offset_centre_mv = {centre(offsets):.4f}")
     return 0
 
 

@@ -490,8 +490,11 @@ class CellLayout:
     def wire(self, net, y, x0, x1):
         self.rect(layers.METAL1, x0, y - WIRE / 2, x1, y + WIRE / 2, net)
 
-    def gate(self, device, y, dx=0.0):
-        """A poly contact on a device's gate line at height y, moved sideways by dx."""
+    def gate(self, device, y, dx=0.0, line=None):
+        """A poly contact on a device's gate line at height y, moved sideways by dx.
+
+        A line drawn to the contact is as wide as the gate is long, unless line gives its width,
+        which keeps a long gate's line out of the wiring beside it."""
         gate = self.subcircuit.devices[device]
         index = self.column_names[device]
         x = self.columns[index]
@@ -506,16 +509,16 @@ class CellLayout:
             raise PlanError(f"{device}: a gate contact at y = {y} is too close to a diffusion")
         centre = x + dx
         pad = CONTACT / 2 + POLY_AROUND_CONTACT
-        shapes = db.Region(box(min(x - gate.length / 2, centre - pad), y - pad,
-                               max(x + gate.length / 2, centre + pad), y + pad))
+        half = (line or gate.length) / 2
+        shapes = db.Region(box(min(x - half, centre - pad), y - pad, max(x + half, centre + pad), y + pad))
         # A device alone in its column, or in a split column, has no gate line across the
         # channel, so one is drawn from its end to the contact. Nothing else keeps that line and
         # the contact clear of the diffusions of the neighbouring columns, so they are checked here.
         if None in (n_device, p_device) or index in self.split:
             if gate.kind == "p":
-                shapes.insert(box(x - gate.length / 2, y, x + gate.length / 2, self.gate_end("p", index)))
+                shapes.insert(box(x - half, y, x + half, self.gate_end("p", index)))
             else:
-                shapes.insert(box(x - gate.length / 2, self.gate_end("n", index), x + gate.length / 2, y))
+                shapes.insert(box(x - half, self.gate_end("n", index), x + half, y))
             activ = self.activ()
             contact = db.Region(box(centre - CONTACT / 2, y - CONTACT / 2, centre + CONTACT / 2, y + CONTACT / 2))
             if (contact.interacting(activ).count()
@@ -548,19 +551,22 @@ class CellLayout:
                                   self.columns[index] + device.length / 2, max(y, end)))
         self.add_poly(left.gate, shapes)
 
-    def bridge_below(self, first, second):
+    def bridge_below(self, first, second, width=None):
         """A poly bar under the NMOS strip joining the gate lines of two columns.
 
         It passes under every column between them, so the plan lifts the NMOS strip of those
-        columns far enough for their gate ends to clear it."""
+        columns far enough for their gate ends to clear it. The bar is as wide as the first
+        device's gate is long, unless width is given."""
         low = self.row["taps"]["substrate"]["upper_y"] + POLY_TO_ACTIV
-        return self.bridge_outside(first, second, low, low + self.subcircuit.devices[first].length, "n")
+        width = width or self.subcircuit.devices[first].length
+        return self.bridge_outside(first, second, low, low + width, "n")
 
-    def bridge_above(self, first, second):
+    def bridge_above(self, first, second, width=None):
         """A poly bar over the PMOS strip, as bridge_below. An NMOS gate alone in its column
         joins the bar through the empty PMOS column."""
         high = self.row["taps"]["well"]["lower_y"] - POLY_TO_ACTIV
-        return self.bridge_outside(first, second, high - self.subcircuit.devices[first].length, high, "p")
+        width = width or self.subcircuit.devices[first].length
+        return self.bridge_outside(first, second, high - width, high, "p")
 
     def bridge_outside(self, first, second, low, high, kind):
         left = self.subcircuit.devices[first]

@@ -169,6 +169,20 @@ def test_bridge_above_needs_a_dropped_strip(devices):
         inverter_nor(devices, drop=0.225).bridge_above("XP0", "XP2")
 
 
+@pytest.mark.parametrize("drop, fits", [(0.30, True), (0.295, False)])
+def test_bridge_above_of_a_given_width(devices, drop, fits):
+    cell = inverter_nor(devices, drop=drop)
+    if not fits:
+        with pytest.raises(PlanError, match="poly of B"):
+            cell.bridge_above("XP0", "XP2", width=0.20)
+        return
+    cell.bridge_above("XP0", "XP2", width=0.20)
+    joined = [polygon for polygon in poly_shapes(cell).each()
+              if polygon.bbox().left <= um(cell.x("XP0")) and polygon.bbox().right >= um(cell.x("XP2"))]
+    assert len(joined) == 1
+    assert joined[0].bbox().top == um(3.56)
+
+
 def test_bridge_of_two_nets_fails(devices):
     with pytest.raises(PlanError, match="different gates"):
         inverter_nor(devices, lift=0.23).bridge_below("XN0", "XN1")
@@ -289,6 +303,14 @@ def test_gate_of_a_lone_device_runs_from_its_end_to_the_contact(devices, n_row, 
     assert len(pieces) == 1
     assert pieces[0].inside(db.Point(um(x), um(channel)))
     assert (pieces[0].bbox().bottom, pieces[0].bbox().top) == (um(low), um(high))
+
+
+@pytest.mark.parametrize("line, width", [(None, 0.13), (0.20, 0.20)])
+def test_lone_gate_line_of_a_given_width(devices, line, width):
+    cell = legs_cell(devices)
+    x = cell.gate("XN1", 1.70, line=line)
+    between = db.Region(db.Box(um(x - 0.2), um(1.40), um(x + 0.2), um(1.45)))
+    assert (poly_shapes(cell) & between).bbox().width() == um(width)
 
 
 def test_lone_gate_contact_beside_the_next_column_s_diffusion_fails(devices):

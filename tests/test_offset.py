@@ -152,6 +152,7 @@ def test_both_previous_states_in_both_orders(tmp_path, capsys, flip_high, flip_l
     assert figures["offset_from_high_mv"] == pytest.approx(flip_high, abs=LAST_STEP_MV)
     assert figures["offset_from_low_mv"] == pytest.approx(flip_low, abs=LAST_STEP_MV)
     assert figures["offset_mv"] == pytest.approx(-30.0, abs=LAST_STEP_MV)
+    assert figures["offset_centre_mv"] == pytest.approx(-8.75, abs=LAST_STEP_MV)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

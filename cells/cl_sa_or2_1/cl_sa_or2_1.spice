@@ -16,17 +16,17 @@ XP_VGCAP VDD VG VDD VDD sg13_lv_pmos w=0.60u l=0.30u
 * StrongARM amplifier with the keeper across its input pair's drains, its tail in two fingers
 XN_TAILa tail SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XN_TAILb tail SAE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
-XN_IN1 x1 BL tail VSS sg13_lv_nmos w=0.90u l=0.28u
-XN_IN2 x2 BL_N tail VSS sg13_lv_nmos w=0.90u l=0.28u
-XN_KEEP x1 VDD x2 VSS sg13_lv_nmos w=0.15u l=1.00u
-XN_LATCH1 out1 out2 x1 VSS sg13_lv_nmos w=0.80u l=0.20u
-XN_LATCH2 out2 out1 x2 VSS sg13_lv_nmos w=0.80u l=0.20u
+XN_IN1 x1 BL tail VSS sg13_lv_nmos w=0.96u l=0.28u
+XN_IN2 x2 BL_N tail VSS sg13_lv_nmos w=0.96u l=0.28u
+XN_KEEP x1 VDD x2 VSS sg13_lv_nmos w=0.20u l=1.33u
+XN_LATCH1 out1 out2 x1 VSS sg13_lv_nmos w=0.95u l=0.30u
+XN_LATCH2 out2 out1 x2 VSS sg13_lv_nmos w=0.95u l=0.30u
 XP_LATCH1 out1 out2 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XP_LATCH2 out2 out1 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XP_RESET1 out1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XP_RESET2 out2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XP_RESET3 x1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XP_RESET4 x2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XP_RESET1 out1 SAE VDD VDD sg13_lv_pmos w=0.40u l=0.28u
+XP_RESET2 out2 SAE VDD VDD sg13_lv_pmos w=0.40u l=0.28u
+XP_RESET3 x1 SAE VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XP_RESET4 x2 SAE VDD VDD sg13_lv_pmos w=0.70u l=0.13u
 * NAND output latch, set by out2 and reset by out1
 XP_SET Y out2 VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XP_YHOLD Y y_n VDD VDD sg13_lv_pmos w=0.50u l=0.13u

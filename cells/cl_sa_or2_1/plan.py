@@ -34,17 +34,17 @@ ROOM = {
     3: 0.14,    # A's contact clear of REF's gate line
     4: 0.67,    # BL's jumper contact between BL_N and the MOS capacitor's gate
     6: 0.06,    # IN1's diffusion clear of LATCH1's gate line, and out2's contact clear of IN1's gate
-    7: 0.03,    # IN1's diffusion clear of TAILa's gate line
-    10: 0.03,   # IN2's diffusion clear of TAILb's gate line
+    7: 0.03,    # IN1's diffusion clear of TAILa's gate line, and RESET1's gate clear of RESET3's diffusion
+    10: 0.03,   # IN2's diffusion clear of TAILb's gate line, and RESET2's gate clear of RESET4's diffusion
     11: 0.06,   # LATCH2's gate line clear of IN2's diffusion
     15: 0.07,   # y_n's contacts on YHOLD clear of SET's gate
 }
 # out1's riser between the MOS capacitor and LATCH1, and how far short of the legs its stub ends
 RISER_LEFT = 0.72
-RISER_RIGHT = 0.66
-STUB_TRIM = 0.07
+RISER_RIGHT = 0.71
+STUB_TRIM = 0.14
 # From each TAIL finger to the keeper: the tail's drop to the lane, the x jumper and out2's step
-TAIL_TO_KEEPER = 1.98
+TAIL_TO_KEEPER = 1.93
 TAIL_DROP = 0.65
 
 # Channel heights of the legs
@@ -68,13 +68,15 @@ TAIL = 1.02
 X = 1.36
 TRACKS = (1.70, 2.04, 2.38, 2.72)
 BL_N, LOW, BL, HIGH = TRACKS
-# SAE's contacts on its bar over the PMOS strip, and how far down their Metal1 reaches
+# SAE's bar over the PMOS strip is kept thinner than the long RESET1 and RESET2 gates, so that it
+# clears the x jumpers' upper pads. Its contacts, and how far down their Metal1 reaches
+SAE_BAR = 0.13
 SAE_CONTACT = 3.30
 SAE_LOW = 2.98
 # The outputs change places about the axis: out1 steps down on a short poly jumper left of the
 # keeper's gate, out2 rises over it on a poly jumper right of the keeper's gate, and out1 then
 # drops to out2's former track.
-STEP = 0.83
+STEP = 0.80
 OUT1_DROP = 1.25
 # The x jumpers' upper contacts, above the top track
 X_HIGH = 3.06
@@ -85,8 +87,10 @@ KEEPER_VDD = 3.06
 LANE = 0.52
 LANE_REACH = 0.94
 
-# Channel heights of the NAND latch: y_n low and Y above it on either side, with out2 between
-BRIDGES = 1.45
+# Channel heights of the NAND latch: y_n low and Y above it on either side, with out2 between.
+# out1's bar from LATCH2 to RESETL clears LATCH2's wide diffusion by running into the pad of
+# LATCH2's gate contact, since the poly space leaves no room between the two.
+BRIDGES = 1.75
 Y_N_LOW = 1.20
 Y_LOW = 1.54
 OUT2 = 1.88
@@ -213,8 +217,9 @@ def amplifier(cell):
         cell.metal1("tail", drop - 0.08, LANE - 0.08, drop + 0.08, TAIL)
     cell.wire("tail", LANE, x_jumpers[0] - 0.08, x_jumpers[1] + 0.08)
 
-    # the keeper's gate up to VDD through the empty PMOS column
-    keeper = cell.gate("XN_KEEP", KEEPER_VDD)
+    # The keeper's gate reaches VDD through the empty PMOS column on a line only as wide as its
+    # pad, which leaves room beside it for the outputs' steps.
+    keeper = cell.gate("XN_KEEP", KEEPER_VDD, line=2 * PAD)
     cell.metal1("VDD", keeper - 0.13, KEEPER_VDD - 0.08, keeper + 0.13, cell.row["rails"]["vdd"]["lower_y"])
 
     # BL to IN1, BL_N to IN2 and on as far as out2's riser, as it comes from out1's on the left
@@ -238,7 +243,7 @@ def amplifier(cell):
 
     # SAE over the reset devices. Its pin sits on the bar over the empty PMOS column right of the
     # keeper's gate, and a matching pad on the left keeps the outputs' couplings to it equal.
-    cell.bridge_above("XP_RESET1", "XP_RESET2")
+    cell.bridge_above("XP_RESET1", "XP_RESET2", width=SAE_BAR)
     for side in (-1, 1):
         x = axis + side * STEP
         cell.add_poly("SAE", box(x - PAD, SAE_CONTACT - PAD, x + PAD, cell.row["taps"]["well"]["lower_y"] - 0.07),
