@@ -381,16 +381,65 @@ When VG has risen to about a threshold below the gate rails, both legs cut
 off, and BL and BL_N stay where they are, so the differential holds while CLK
 is high. With a capacitor of 1.00 um by 0.50 um, VG took so much charge that
 BL, BL_N and VG met within about 1 ns at 1.2 V, and the decision was lost when
-SAE came late. The amplifier's NMOS input pair is 0.90 um by 0.28 um, its
-cross-coupled NMOS 0.80 um by 0.20 um, and an always-on NMOS keeper of
-0.15 um by 1.00 um joins the drains of the input pair. In each NAND gate the
-device driven by the amplifier sits next to VSS, so its gate sees the same
-load whichever state the latch holds.
+SAE came late. In each NAND gate the device driven by the amplifier sits
+next to VSS, so its gate sees the same load whichever state the latch holds.
 
-The cell has 30 devices in 30 sites. The layout puts an NMOS and a PMOS with
-different gates in one column where it can (split columns), and runs VG, the
-tail and x2 on a Metal1 lane under the NMOS strip. The area below is that of
-``signoff run signoff/clsense.toml`` at commit 494283e.
+The amplifier's devices are given below. The tail device is drawn as two
+fingers, one in each half of the layout, and LVS merges them. The latch NMOS,
+the reset PMOS and the keeper are larger than their function needs. Runs with
+sizes changed in the extracted netlist showed that their mismatch sets most of
+the offset's spread, while longer input devices or latch PMOS did not reduce
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Nodes
+     - W by L (um)
+   * - XN_IN1, XN_IN2
+     - input pair on BL and BL_N, drains x1 and x2
+     - 0.96 by 0.28
+   * - XN_TAILa, XN_TAILb
+     - tail on SAE
+     - 0.45 by 0.13 each
+   * - XN_LATCH1, XN_LATCH2
+     - cross-coupled NMOS, out1 and out2
+     - 0.95 by 0.30
+   * - XP_LATCH1, XP_LATCH2
+     - cross-coupled PMOS
+     - 0.50 by 0.13
+   * - XP_RESET1, XP_RESET2
+     - reset of out1 and out2 on SAE
+     - 0.40 by 0.28
+   * - XP_RESET3, XP_RESET4
+     - reset of x1 and x2 on SAE
+     - 0.70 by 0.13
+   * - XN_KEEP
+     - always-on keeper from x1 to x2
+     - 0.20 by 1.33
+
+The cell has 31 devices in 33 sites. The legs, precharge and VG controller
+take the left of the cell and the NAND latch the right. Between them the
+amplifier is drawn as two mirror halves about the keeper, which sits on the
+axis between two breaks in the NMOS diffusion. Each half holds, from the
+outside in, a latch NMOS, an input device and a tail finger, with its reset
+PMOS above. x1 and x2 run to the keeper just above the tail and climb to
+their reset PMOS on poly jumpers. Each output runs the width of the amplifier
+to the other half's gates, and the two change tracks on the axis, so that
+each carries the other's wiring in one half. out2 passes through the NAND
+latch on its way to the SET gate, while out1 reaches RESETL on a short poly
+bridge, so out1 carries a Metal1 stub over the MOS capacitor whose length
+makes the offset without mismatch symmetric about zero. The layout still puts
+an NMOS and a PMOS with different gates in one column where it can (split
+columns), and runs VG and the tail on a Metal1 lane under the NMOS strip.
+
+The extraction of commit 0388661 gives x1 and x2 1.716 and 1.720 fF, and
+out1 and out2 4.207 and 4.250 fF, couplings included, with equal diffusion
+areas on each pair. The outputs' long tracks make them about three times as
+heavy as in the first drawing of the cell, and SAE to Y at typ_1p20V_25C is
+about 60 ps slower. The area below is that of ``signoff run
+signoff/clsense.toml`` at commit 0388661.
 
 .. list-table::
    :header-rows: 1
@@ -403,15 +452,15 @@ tail and x2 on a Metal1 lane under the NMOS strip. The area below is that of
      - Pair area (um2)
      - Ratio
    * - cl_sa_or2_1
-     - 30
-     - 30
-     - 54.432
+     - 33
+     - 31
+     - 59.875
      - sg13g2_nand2b_1 + sg13g2_dfrbp_1
      - 61.690
-     - 0.882
+     - 0.971
 
 SAE to Y at an input slew of 96.6 ps and a load of 23.4 fF, from the Liberty
-files committed at 494283e:
+files committed at 5263fc2:
 
 .. list-table::
    :header-rows: 1
@@ -420,20 +469,20 @@ files committed at 494283e:
      - SAE to Y, rise and fall (ps)
      - Y slew, rise and fall (ps)
    * - typ_1p20V_25C
-     - 387, 421
-     - 263, 233
+     - 450, 473
+     - 284, 235
    * - slow_1p08V_125C
-     - 617, 688
-     - 417, 387
+     - 735, 780
+     - 454, 391
    * - fast_1p32V_m40C
-     - 267, 283
-     - 168, 161
+     - 303, 317
+     - 182, 162
    * - typ_0p77V_25C
-     - 1224, 1530
-     - 784, 910
+     - 1517, 1701
+     - 878, 914
    * - slow_0p693V_m40C
-     - 5105, 6127
-     - 2601, 3627
+     - 6001, 6879
+     - 2891, 3630
 
 The Liberty holds no setup or hold of A and B_N yet. They will be judged on Y
 against an opposing offset equal to the sense voltage, and signoff/pending
@@ -451,7 +500,10 @@ sigma of at most 22 mV, so that the mean plus 4 sigma plus a noise margin of
 4 mV is 100 mV. benches/offset.py drives BL and BL_N of the extracted cell
 from ideal sources, with CLK high and every leg off, and bisects
 V(BL_N) - V(BL) until Y flips, from both previous values of Y. It reports the
-flip point that lies farther from zero.
+flip point that lies farther from zero, which the offset rows take, and the
+point midway between the two. The offset_centre row holds that midpoint
+within 3 mV of zero without mismatch, which is how the two mirror halves show
+that they carry the same wiring.
 
 benches/sense.sp drives the cell from cl_drv_1 drivers with their real fall,
 a REF driver with D tied high and cl_satim_1, with eight cells on SAE and with
@@ -461,8 +513,9 @@ take the REF rail itself, so the literal reaches 50 % exactly with REF at
 every corner. The bench runs three cycles from the DC operating point and
 prints V(BL_N) - V(BL) at SAE's 50 % crossing in the third, with the sign
 that a right decision gives, and whether the amplifier and Y decided right.
-The table gives that differential in mV, from the same run at 494283e on the
-extracted cells. A star marks a wrong or unresolved decision.
+The table gives that differential in mV, from the run of ``signoff run
+signoff/clsense.toml`` at 0388661 on the extracted cells. A star marks a wrong
+or unresolved decision.
 
 .. list-table::
    :header-rows: 1
@@ -474,81 +527,158 @@ extracted cells. A star marks a wrong or unresolved decision.
      - typ_0p77V_25C
      - slow_0p693V_m40C
    * - 0, one
-     - 300
-     - 259
-     - 353
-     - 154
-     - 95
+     - 263
+     - 229
+     - 305
+     - 133
+     - 88
    * - 0, eight
-     - 335
-     - 289
-     - 393
-     - 175
-     - 109
-   * - 1, one
+     - 319
+     - 278
+     - 364
+     - 165
      - 108
-     - 114
-     - 103 *
-     - 64
-     - 55 *
+   * - 1, one
+     - 116
+     - 117
+     - 119
+     - 63
+     - 41 *
    * - 1, eight
-     - 115
+     - 123
+     - 126
      - 120
-     - 104 *
      - 65
-     - 58 *
+     - 44 *
    * - 2, one
-     - 338
-     - 293
-     - 393
-     - 143
-     - 65 *
+     - 317
+     - 270
+     - 375
+     - 126
+     - 38 *
    * - 2, eight
-     - 385
-     - 338
-     - 439
-     - 179
-     - 92
+     - 368
+     - 322
+     - 428
+     - 161
+     - 63 *
 
-The same run gave an offset mean of 106, 97 and 116 mV and a sigma of 21.6,
-21.3 and 21.9 mV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. On the
-schematic the mean is about 5 mV, so the layout adds nearly all of it. The
-extraction gives x2 0.43 fF and out2 0.60 fF more wiring capacitance than x1
-and out1, which slows the side that decides 1. A run of the extracted netlist
-without mismatch at typ_1p20V_25C gave 87 mV, and 15.5 mV with those two
-differences added to x1 and out1. This is why the cell decides 0 from a
-differential of 103 mV at fast_1p32V_m40C, and the amplifier needs a layout
-in which its two halves carry the same wiring. signoff/pending lists it. At
-slow_0p693V_m40C the amplifier does not resolve vector 1 within the CLK high
-time of 25 ns, and the differentials there fall short of the sense voltage.
-The reduced supply is provisional until the column mismatch bench sets it.
+The same run gave an offset mean of -1.1, -1.2 and -0.7 mV and a sigma of
+22.8, 22.6 and 22.8 mV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
+The sigma misses its 22 mV by less than a millivolt, and signoff/pending lists
+it. Thirty samples give a sigma only to about 13 %, and ``signoff sim
+signoff/clsense.toml offset --corner typ_1p20V_25C --samples 100`` at
+0388661 gave a sigma of 20.0 mV and a mean of -3.8 mV. Without mismatch the
+flip points from Y high and from Y low lie as below, in mV, from ``signoff
+sim signoff/clsense.toml offset --samples 0`` at 5263fc2, with and without
+``--schematic``. Even the schematic flips at two points, because the held
+NAND latch loads out1 and out2 unequally.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, from Y high and Y low
+     - Schematic, from Y high and Y low
+   * - typ_1p20V_25C
+     - 0.6, -0.6
+     - 1.8, -1.8
+   * - slow_1p08V_125C
+     - 0.6, -0.6
+     - 0.6, -0.6
+   * - fast_1p32V_m40C
+     - 1.8, -0.6
+     - 2.9, -2.9
+
+At slow_0p693V_m40C the amplifier does not resolve vectors 1 and 2 within the
+CLK high time of 25 ns, and the differentials at the reduced supply fall short
+of the sense voltage. The reduced supply is provisional until the column
+mismatch bench sets it.
+
+benches/column.py judges whole columns in every cycle. One ngspice run at
+each corner holds four columns, each with its own cl_drv_1 drivers, a REF
+driver and cl_satim_1, with CLK through a sg13g2_buf_4 and each D through a
+sg13g2_buf_1 from 50 ps edges. Eight cells share one SAE on 1.5 fF of wire a
+pin, four with B_N on the REF rail and four on their own driver's X_N. Three
+single cells have an SAE of their own: one with B_N on the REF rail on wire,
+and one of each kind with every rail loaded up to cl_drv_1's
+max_capacitance, which the bench reads from the corner's Liberty. Half of
+the cells drive the max_capacitance of Y and the others 1 fF. The inputs walk
+17 cycles of 8 ns from the DC point, which take every ordered pair of input
+states once, with 30 ns of precharge before the twelfth, a one-leg cycle. At
+the end of every evaluation out1 and out2 must have resolved the right way and
+Y must lie on the right side of half the supply. The column_decision row runs
+at the three 1.2 V corners and column_decision_hot at ff, 1.32 V and 125 C,
+which no corner of the library covers. The table gives the wrong decisions of
+each column in 17 cycles and the least one-leg differential at SAE, from the
+run at 0388661.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eight cells, wire
+     - One cell, B_N on REF, wire
+     - One cell, B_N on REF, loaded rails
+     - One cell, own B_N driver, loaded rails
+     - Least one-leg differential (mV)
+   * - typ_1p20V_25C
+     - 0
+     - 0
+     - 12
+     - 0
+     - 80.5
+   * - slow_1p08V_125C
+     - 0
+     - 0
+     - 0
+     - 0
+     - 81.7
+   * - fast_1p32V_m40C
+     - 0
+     - 0
+     - 1
+     - 2
+     - 75.0
+   * - ff, 1.32 V, 125 C
+     - 0
+     - 0
+     - 0
+     - 0
+     - 107.5
+
+The single cells on loaded rails still decide 0 at typ_1p20V_25C and
+fast_1p32V_m40C, from 69 to 87 mV at SAE, and signoff/pending lists the row.
+At typ_1p20V_25C it happens in the two-leg cycles, and in the cycle after each
+such one Y, which drives 297 fF, has not yet come back by the end of the
+evaluation. The offset bench, which drives the bit-lines from ideal sources,
+finds the amplifier centred, so what remains comes with the bit-lines. BL_N
+crosses the whole amplifier to reach IN2 and couples 1.06 fF to x1 and x2,
+where BL couples 0.03 fF, and x1 and x2 fall by most of the supply while the
+amplifier integrates. We have not yet shown that this coupling is the cause.
 
 The hand calculation, ``python -m benches.sense_hand --netlists extracted``,
 takes the leg currents from a DC run and the bit-line capacitances from an AC
 run at typ_1p20V_25C, one cell, vector 1, in a 20 ps window that starts 20 ps
-after REF's 50 % crossing. It gives 22.6 mV against 20.4 mV from the deck.
-The hand figure leaves out REF's and VG's coupling into the bit-lines, which is
-why it reads about 10 % high.
-
-The differential hardly depends on when SAE fires, because the legs cut off
-and the bit-lines hold. With one dummy leg in cl_satim_1 in place of three,
-SAE comes 83 to 162 ps earlier at slow_0p693V_m40C, and the one-leg
-differential falls by 2 to 5 mV. The sense bench therefore sets no lower
-bound on the leg count, which stays at three.
+after REF's 50 % crossing. At 0388661 it gives 34.2 mV against 27.6 mV from
+the deck (a ratio of 0.81, within the 0.75 to 1.25 that the script accepts).
+The hand figure leaves out REF's and VG's coupling into the bit-lines, and it
+reads about a quarter high.
 
 The offset of one sample was found a second way, with ``python3
 benches/offset_ramp.py`` on the run folder of the first sample at
-typ_1p20V_25C. It steps the differential in 0.5 mV stairs with SAE fired once
-a stair, and found the flip at 91.25 and 85.75 mV from Y high and low, against
-90.82 and 86.13 mV from the bench's bisection.
+typ_1p20V_25C of the run at 0388661. It steps the differential in 0.5 mV
+stairs with SAE fired once a stair, and found the flip at 34.75 and 33.25 mV
+from Y high and low, against 34.57 and 33.40 mV from the bench's bisection.
 
 Three planted faults in tests/faults/ name the sense row, and in the run at
-494283e ``signoff`` caught all three. The reference leg at 0.60 um brought
-vector 1 down to 6.9 mV, and VG cut from its controller gave -73.9 mV in
-vector 0. cl_satim_1 cut to one dummy leg failed the row only at
-fast_1p32V_m40C, with 98.9 mV in vector 1 against 102.8 mV without the
-fault. At the slow corners it moves that vector by 2 to 5 mV, which the row
-does not see, so the catch rests on a margin of 3 mV at the fast corner.
+0388661 ``signoff`` caught two of them. The reference leg at 0.60 um brought
+vector 1 down to 5.6 mV at slow_1p08V_125C, and VG cut from its controller
+gave -118.8 mV in vector 2 at fast_1p32V_m40C. cl_satim_1 cut to one dummy
+leg takes the row's least value from 115.9 to 110.3 mV (typ_1p20V_25C, one
+cell, vector 1), which the row does not see, so signoff/pending lists the
+fault. Its earlier catch at fast_1p32V_m40C rested on the 3 mV by which the
+first drawing's vector 1 cleared the row there.
 
 The characterisation of cl_sa_or2_1 alone, with the characteriser and
 extracted netlist of 494283e, as ``taskset -c 0,1 python -m

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The clsense architecture went through three rounds of review (Design review
-of the plan) before the cells that the findings concern were built. For each
+The clsense architecture went through four rounds of review (Design review
+of the plan), the first three before the cells that the findings concern were
+built. For each
 finding this page gives the failing case, the change made to the plan, and the
 test that shows the change works, or the build order step that will add it.
 The third round changed some of the earlier fixes again, so the clsense
@@ -371,7 +372,7 @@ mismatch bench, which come with the next part of build order step 5.
      - Built, with misses listed in signoff/pending
      - The offset rows on every device of the extracted cell, and the sense
        rows against the stated sense voltage of 100 mV. The cross-coupled
-       NMOS are 0.80 um by 0.20 um and the keeper 0.15 um by 1.00 um.
+       NMOS are 0.95 um by 0.30 um and the keeper 0.20 um by 1.33 um.
    * - 2
      - The differential at the SAE crossing overstates the margin near a
        hold time, because the reference leg goes on pulling BL_N while the
@@ -412,3 +413,27 @@ mismatch bench, which come with the next part of build order step 5.
        both previous values of Y, and the offset_mean and offset_sigma rows
        hold the result. The column mismatch bench follows in build order
        step 5.
+
+Fourth review
+-------------
+
+The fourth round read the plan against the cells as first built. This page
+gives only the finding that the layout has answered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 9 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - 5
+     - x2 and out2 carried 0.43 and 0.60 fF more wiring than x1 and out1, so
+       the extracted cl_sa_or2_1 flipped near +100 mV.
+     - high
+     - Two mirror halves about the keeper.
+     - Built
+     - The offset_centre row and the column bench.
