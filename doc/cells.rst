@@ -655,7 +655,12 @@ evaluation. The offset bench, which drives the bit-lines from ideal sources,
 finds the amplifier centred, so what remains comes with the bit-lines. BL_N
 crosses the whole amplifier to reach IN2 and couples 1.06 fF to x1 and x2,
 where BL couples 0.03 fF, and x1 and x2 fall by most of the supply while the
-amplifier integrates. We have not yet shown that this coupling is the cause.
+amplifier integrates. In a probe of the extracted netlist of 5263fc2 with BL
+given the same couplings to x1 and x2 (0.52 and 0.54 fF), every column decided
+right at typ_1p20V_25C and fast_1p32V_m40C, while 1.7 fF from BL to ground
+made the one-leg cycles decide 0 in every column. BL therefore needs the same
+couplings to x1 and x2 as BL_N, and signoff/pending lists the row until it has
+them.
 
 The hand calculation, ``python -m benches.sense_hand --netlists extracted``,
 takes the leg currents from a DC run and the bit-line capacitances from an AC
