@@ -15,6 +15,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.offset import FAILURE
 from clsense import liberty
 
 CELL = "cl_sa_or2_1"
@@ -267,8 +268,6 @@ def deck(header, netlist, vdd, loads, timing=TIMING, chosen=None):
 # Log
 
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|no such vector|simulation\(s\) aborted|timestep too small|failed!",
-                     re.IGNORECASE | re.MULTILINE)
 
 
 def read_log(log, chosen=None):
