@@ -1,9 +1,9 @@
 """Decisions of whole columns of cl_sa_or2_1 in every cycle, on the extracted netlists.
 
-One ngspice run holds four columns, each with its own drivers, REF driver, cl_satim_1 and kit buffers
-on CLK and D: eight cells on a few fF of wire a pin, one cell with B_N on the REF rail on wire, and two
-single cells with every rail at cl_drv_1's max_capacitance from the corner's Liberty. The inputs walk
-17 cycles from the DC point, and every cell's decision is judged at the end of every evaluation.
+A plan is one ngspice run of several columns, each with its own drivers, REF driver, cl_satim_1 and kit
+buffers on CLK and D, and rails from a few fF of wire a pin up to cl_drv_1's max_capacitance in the
+corner's Liberty. The inputs walk the plan's cycles from the DC point, with a long precharge before one
+of them, and every cell's decision is judged at the end of every evaluation.
 """
 
 import argparse
@@ -24,11 +24,6 @@ TIMER = "cl_satim_1"
 CLOCK_BUFFER = "sg13g2_buf_4"
 DATA_BUFFER = "sg13g2_buf_1"
 
-# Input states as A then B, which take each of the 16 ordered pairs once. The first cycle after the DC
-# point and the one after the long precharge turn exactly one leg on in every cell.
-SEQUENCE = ("00", "00", "01", "00", "10", "01", "01", "10", "10", "11", "01", "11", "00", "11", "11", "10", "00")
-PAUSE_BEFORE = 12
-
 WIRE_FF = 1.5
 LIGHT_Y_FF = 1.0
 HIGH_LEVEL = 0.8
@@ -44,27 +39,13 @@ class ColumnError(Exception):
 
 @dataclass(frozen=True)
 class Timing:
-    """CLK is low from the DC point until the first rise, and D changes halfway through each low time.
-    Times in ns."""
+    """Times in ns."""
 
     low: float
     high: float
     pause: float
     edge: float = 0.05
     step: float = 0.02
-
-    def rise(self, cycle):
-        return self.low + cycle * (self.low + self.high) + (self.pause if cycle >= PAUSE_BEFORE else 0.0)
-
-    def fall(self, cycle):
-        return self.rise(cycle) + self.high
-
-    def change(self, cycle):
-        return self.fall(cycle - 1) + self.low / 2 if cycle else 0.0
-
-    @property
-    def stop(self):
-        return self.fall(len(SEQUENCE) - 1) + self.edge
 
 
 # At slow_1p08V_125C with the rails at max_capacitance SAE crosses 50 % 2.4 ns after CLK rises and
@@ -100,13 +81,59 @@ class Column:
         return any(cell.own_driver for cell in self.cells)
 
 
-def columns():
-    """Four cells of each kind on one SAE, half of them with Y at max_capacitance."""
-    eight = tuple(Cell(own, bool(index % 2)) for own in (False, True) for index in range(4))
-    return (Column("eight_wire", False, eight),
-            Column("one_ref_wire", False, (Cell(False, False),)),
-            Column("one_ref_max", True, (Cell(False, True),)),
-            Column("one_own_max", True, (Cell(True, False),)))
+def eight(heavy_y):
+    """Four cells with B_N on the REF rail and four on their own driver, heavy_y(index) choosing Y's load."""
+    return tuple(Cell(own, heavy_y(index)) for own in (False, True) for index in range(4))
+
+
+# Plans
+
+@dataclass(frozen=True)
+class Plan:
+    """Input states as A then B, one a cycle. CLK is low from the DC point until the first rise, the
+    precharge before cycle pause_before is longer by the timing's pause, and D changes halfway through
+    each low time."""
+
+    columns: tuple
+    sequence: tuple
+    pause_before: int
+    timing: Timing = TIMING
+
+    def rise(self, cycle):
+        timing = self.timing
+        return timing.low + cycle * (timing.low + timing.high) + (timing.pause if cycle >= self.pause_before else 0.0)
+
+    def fall(self, cycle):
+        return self.rise(cycle) + self.timing.high
+
+    def change(self, cycle):
+        return self.fall(cycle - 1) + self.timing.low / 2 if cycle else 0.0
+
+    @property
+    def stop(self):
+        return self.fall(len(self.sequence) - 1) + self.timing.edge
+
+
+# Every ordered pair of states once, half the cells of the eight with Y at max_capacitance. The first
+# cycle after the DC point and the one after the long precharge turn exactly one leg on in every cell.
+EVERY_PAIR = Plan(
+    columns=(Column("eight_wire", False, eight(lambda index: bool(index % 2))),
+             Column("one_ref_wire", False, (Cell(False, False),)),
+             Column("one_ref_max", True, (Cell(False, True),)),
+             Column("one_own_max", True, (Cell(True, False),))),
+    sequence=("00", "00", "01", "00", "10", "01", "01", "10", "10", "11", "01", "11", "00", "11", "11", "10", "00"),
+    pause_before=12)
+
+# Under mismatch every cell is a sample of its own, so this plan takes two whole columns and few
+# cycles: one leg on in every cell after the DC point and after the long precharge, and one-leg
+# cycles of the own-driver cells in steady clocking from either previous Y.
+SAMPLES = Plan(
+    columns=(Column("eight_wire", False, eight(lambda index: False)),
+             Column("eight_max", True, eight(lambda index: False))),
+    sequence=("00", "00", "01", "11", "00"),
+    pause_before=4)
+
+PLANS = {"every_pair": EVERY_PAIR, "samples": SAMPLES}
 
 
 # Loads from the Liberty
@@ -168,21 +195,23 @@ def rail_load(limit, pins, heavy):
 
 # Deck
 
-def pwl(levels, timing, vdd):
+def pwl(levels, plan, vdd):
+    edge = plan.timing.edge
     points = [f"0 {vdd * levels[0]:.6g}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = timing.change(cycle)
-            points += [f"{start:.6g}n {vdd * levels[cycle - 1]:.6g}", f"{start + timing.edge:.6g}n {vdd * levels[cycle]:.6g}"]
+            start = plan.change(cycle)
+            points += [f"{start:.6g}n {vdd * levels[cycle - 1]:.6g}", f"{start + edge:.6g}n {vdd * levels[cycle]:.6g}"]
     return " ".join(points)
 
 
-def clock(timing, vdd):
+def clock(plan, vdd):
+    edge = plan.timing.edge
     points = ["0 0"]
-    for cycle in range(len(SEQUENCE)):
-        rise, fall = timing.rise(cycle), timing.fall(cycle)
-        points += [f"{rise:.6g}n 0", f"{rise + timing.edge:.6g}n {vdd:.6g}",
-                   f"{fall:.6g}n {vdd:.6g}", f"{fall + timing.edge:.6g}n 0"]
+    for cycle in range(len(plan.sequence)):
+        rise, fall = plan.rise(cycle), plan.fall(cycle)
+        points += [f"{rise:.6g}n 0", f"{rise + edge:.6g}n {vdd:.6g}",
+                   f"{fall:.6g}n {vdd:.6g}", f"{fall + edge:.6g}n 0"]
     return " ".join(points)
 
 
@@ -224,12 +253,12 @@ def column_lines(column, loads):
     return lines
 
 
-def measure_lines(column, timing, vdd):
+def measure_lines(column, plan, vdd):
     lines = []
     for index in range(len(column.cells)):
         cell = f"x{column.name}_{index}"
-        for cycle in range(len(SEQUENCE)):
-            end = f"{timing.fall(cycle):.6g}n"
+        for cycle in range(len(plan.sequence)):
+            end = f"{plan.fall(cycle):.6g}n"
             crossing = f"when v({column.name}_sae)={vdd / 2:.6g} rise={cycle + 1}"
             lines += [f".meas tran {measure_name(column, index, cycle, 'bl')} find v({cell}.bl) {crossing}",
                       f".meas tran {measure_name(column, index, cycle, 'bl_n')} find v({cell}.bl_n) {crossing}",
@@ -239,29 +268,28 @@ def measure_lines(column, timing, vdd):
     return lines
 
 
-def deck(header, netlist, vdd, loads, timing=TIMING, chosen=None):
-    chosen = chosen or columns()
-    a = [int(state[0]) for state in SEQUENCE]
-    b = [int(state[1]) for state in SEQUENCE]
+def deck(header, netlist, vdd, loads, plan=EVERY_PAIR):
+    a = [int(state[0]) for state in plan.sequence]
+    b = [int(state[1]) for state in plan.sequence]
     lines = [f"* {CELL} column decisions in every cycle",
              f'.include "{header}"',
              f'.include "{netlist}"',
              "",
              "* Supply, clock and data from ideal edges",
              f"vvdd vdd 0 {vdd:.6g}",
-             f"vclk clk_in 0 pwl({clock(timing, vdd)})",
-             f"vda da_in 0 pwl({pwl(a, timing, vdd)})",
-             f"vdb db_in 0 pwl({pwl(b, timing, vdd)})",
+             f"vclk clk_in 0 pwl({clock(plan, vdd)})",
+             f"vda da_in 0 pwl({pwl(a, plan, vdd)})",
+             f"vdb db_in 0 pwl({pwl(b, plan, vdd)})",
              ""]
-    for column in chosen:
+    for column in plan.columns:
         lines += column_lines(column, loads) + [""]
     # Without minbreak a step can land within 1e-22 s of a CLK edge after the pause, and the run stops
     # with a timestep too small. The print step is also ngspice's largest step here.
     lines += ["* Read at SAE's crossing and at the end of each evaluation",
               ".option method=gear minbreak=1e-13",
-              f".tran {timing.step:.6g}n {timing.stop:.6g}n"]
-    for column in chosen:
-        lines += measure_lines(column, timing, vdd)
+              f".tran {plan.timing.step:.6g}n {plan.stop:.6g}n"]
+    for column in plan.columns:
+        lines += measure_lines(column, plan, vdd)
     return "\n".join(lines + [".end", ""])
 
 
@@ -270,16 +298,15 @@ def deck(header, netlist, vdd, loads, timing=TIMING, chosen=None):
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
-def read_log(log, chosen=None):
+def read_log(log, plan=EVERY_PAIR):
     """The measured values by name, every one that the deck asks for, or ColumnError."""
-    chosen = chosen or columns()
     if line := next((line.strip() for line in log.splitlines() if FAILURE.search(line)), None):
         raise ColumnError(f"ngspice reported: {line}")
     found = {match.group(1).lower(): match.group(2) for match in MEASURE.finditer(log)}
     values = {}
-    for column in chosen:
+    for column in plan.columns:
         for index in range(len(column.cells)):
-            for cycle in range(len(SEQUENCE)):
+            for cycle in range(len(plan.sequence)):
                 for quantity in QUANTITIES:
                     name = measure_name(column, index, cycle, quantity)
                     if name not in found:
@@ -301,6 +328,7 @@ class Decision:
     column: str
     index: int
     cycle: int
+    state: str
     expected: int
     legs: int
     diff: float
@@ -331,23 +359,21 @@ def amplifier_decision(out1, out2, vdd):
     return None
 
 
-def judge(values, vdd, chosen=None):
+def judge(values, vdd, plan=EVERY_PAIR):
     """Y is read as a logic level, since at max_capacitance it takes up to 3.6 ns to come within 20 %
     of VSS at slow_1p08V_125C. The amplifier's outputs must be resolved."""
-    chosen = chosen or columns()
     found = []
-    for column in chosen:
+    for column in plan.columns:
         for index, cell in enumerate(column.cells):
-            for cycle, state in enumerate(SEQUENCE):
+            for cycle, state in enumerate(plan.sequence):
                 read = {quantity: values[measure_name(column, index, cycle, quantity)] for quantity in QUANTITIES}
                 legs = cell.legs(state)
-                found.append(Decision(column.name, index, cycle, int(legs > 0), legs, read["bl_n"] - read["bl"],
+                found.append(Decision(column.name, index, cycle, state, int(legs > 0), legs, read["bl_n"] - read["bl"],
                                       int(read["y"] > vdd / 2), amplifier_decision(read["out1"], read["out2"], vdd)))
     return found
 
 
-def figures(decisions, chosen=None):
-    chosen = chosen or columns()
+def figures(decisions, plan=EVERY_PAIR):
     if not decisions:
         raise ColumnError("no decisions to judge")
     single = [decision.diff for decision in decisions if decision.legs == 1]
@@ -355,7 +381,7 @@ def figures(decisions, chosen=None):
         raise ColumnError("no one-leg cycle among the decisions")
     wrong = [decision for decision in decisions if not decision.right]
     result = {"decision_right": int(not wrong), "wrong": len(wrong), "single_leg_mv": 1000 * min(single)}
-    for column in chosen:
+    for column in plan.columns:
         result[f"wrong_{column.name}"] = sum(decision.column == column.name for decision in wrong)
     return result
 
@@ -364,7 +390,7 @@ def report(decisions):
     """One line for each decision, for the run's folder."""
     lines = ["column index cycle state legs expected y amplifier diff_mv right"]
     for decision in decisions:
-        lines.append(f"{decision.column} {decision.index} {decision.cycle} {SEQUENCE[decision.cycle]} {decision.legs} "
+        lines.append(f"{decision.column} {decision.index} {decision.cycle} {decision.state} {decision.legs} "
                      f"{decision.expected} {decision.y} {decision.amplifier} {1000 * decision.diff:.1f} {int(decision.right)}")
     return "\n".join(lines) + "\n"
 
@@ -381,14 +407,14 @@ def simulate(folder, text):
     return done.stdout
 
 
-def run(header, netlist, folder, vdd, lib, timing=TIMING):
+def run(header, netlist, folder, vdd, lib, plan=EVERY_PAIR):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     loads = read_loads(lib)
-    text = deck(Path(header).resolve(), Path(netlist).resolve(), vdd, loads, timing)
-    decisions = judge(read_log(simulate(folder, text)), vdd)
+    text = deck(Path(header).resolve(), Path(netlist).resolve(), vdd, loads, plan)
+    decisions = judge(read_log(simulate(folder, text), plan), vdd, plan)
     (folder / "decisions.txt").write_text(report(decisions))
-    return figures(decisions)
+    return figures(decisions, plan)
 
 
 def main(argv=None):
@@ -399,12 +425,13 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--lib", help="the Liberty that gives the loads (default lib/clsense_CORNER.lib)")
+    parser.add_argument("--plan", choices=sorted(PLANS), default="every_pair")
     args = parser.parse_args(argv)
     if None in (args.header, args.netlist, args.dir, args.vdd) or (args.lib is None and args.corner is None):
         parser.error("--header, --netlist, --dir, --vdd and --corner or --lib are needed where signoff does not set them")
     lib = args.lib or f"lib/clsense_{args.corner}.lib"
     try:
-        found = run(args.header, args.netlist, args.dir, args.vdd, lib)
+        found = run(args.header, args.netlist, args.dir, args.vdd, lib, PLANS[args.plan])
     except ColumnError as error:
         print(f"column: {error}", file=sys.stderr)
         return 1

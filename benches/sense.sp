@@ -5,17 +5,20 @@
 * vector 1: A = 0, B = 0, the B_N leg on, Y = 1
 * vector 2: A = 1, B = 0, both legs on, Y = 1
 * fanout 8: eight cells share SAE, REF, CLK and the literal rails, fanout 1: one cell alone
+* load: the wire on each literal and REF rail in fF, or 0 for 2 fF a cell
 .param vdd=1.2
 .param vector=1
 .param fanout=8
+.param load=0
 
 * Clock and wire
 * The reduced supply takes a period ten times longer. With eight cells on the extracted
 * netlists SAE crosses 50 % 1.1 ns after CLK rises at slow_1p08V_125C and 10.5 ns after at
 * slow_0p693V_m40C, which leaves 1.4 ns and 14 ns for the amplifier to resolve, and SAE falls
-* back 7 ns after CLK falls.
-.param low={vdd > 1 ? 1.5n : 15n}
-.param high={vdd > 1 ? 2.5n : 25n}
+* back 7 ns after CLK falls. Loaded rails at slow_1p08V_125C put SAE 2.4 ns after CLK and REF's
+* fall 2.1 ns after it, so they take 4 ns for each phase.
+.param low={vdd > 1 ? (load > 0 ? 4n : 1.5n) : 15n}
+.param high={vdd > 1 ? (load > 0 ? 4n : 2.5n) : 25n}
 .param period={low+high}
 .param edge={low/30}
 .param wire=2f
@@ -57,11 +60,13 @@ xload6 a b_n_pin clk ref sae y6 vdd 0 cl_sa_or2_1
 xload7 a b_n_pin clk ref sae y7 vdd 0 cl_sa_or2_1
 .endif
 
-* Rail wires, 2 fF for each cell's width
+* Rail wires, 2 fF for each cell's width or the load. With B_N on the REF rail a load is
+* REF's whole wire.
+.param rail={load > 0 ? load*1e-15 : fanout*wire}
 csae sae 0 {fanout*wire}
-cref ref 0 {fanout*wire}
-ca a 0 {fanout*wire}
-cb_n b_n_pin 0 {fanout*wire}
+cref ref 0 {rail}
+ca a 0 {rail}
+cb_n b_n_pin 0 {load > 0 && vector > 0 ? 0 : rail}
 
 .option method=gear
 .tran {low/400} {3*period}

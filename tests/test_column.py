@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from benches import column
-from benches.column import (CELL, PAUSE_BEFORE, SEQUENCE, TIMING, Cell, Column, ColumnError, Decision, amplifier_decision,
-                            columns, deck, figures, judge, measure_name, rail_load, read_loads, read_log)
+from benches.column import (CELL, EVERY_PAIR, PLANS, SAMPLES, Cell, Column, ColumnError, Decision, Plan, amplifier_decision,
+                            deck, figures, judge, measure_name, rail_load, read_loads, read_log)
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests/cases"
@@ -15,35 +15,40 @@ LOADS = CASES / "column_loads.lib"
 VDD = 1.2
 
 
-# Sequence and timing
+# Plans and timing
 
-def test_sequence_takes_every_ordered_pair_of_states_once():
-    pairs = list(zip(SEQUENCE, SEQUENCE[1:]))
+def test_every_pair_plan_takes_every_ordered_pair_of_states_once():
+    sequence = EVERY_PAIR.sequence
+    pairs = list(zip(sequence, sequence[1:]))
     assert sorted(pairs) == sorted((first, second) for first in ("00", "01", "10", "11") for second in ("00", "01", "10", "11"))
 
 
-def test_first_cycle_and_the_cycle_after_the_pause_turn_one_leg_on_in_every_cell():
-    for cell in {cell for each in columns() for cell in each.cells}:
-        assert cell.legs(SEQUENCE[0]) == 1
-        assert cell.legs(SEQUENCE[PAUSE_BEFORE]) == 1
-    assert PAUSE_BEFORE > len(SEQUENCE) / 2
+@pytest.mark.parametrize("plan", PLANS.values())
+def test_first_cycle_and_the_cycle_after_the_pause_turn_one_leg_on_in_every_cell(plan):
+    for cell in {cell for each in plan.columns for cell in each.cells}:
+        assert cell.legs(plan.sequence[0]) == 1
+        assert cell.legs(plan.sequence[plan.pause_before]) == 1
+    assert 1 < plan.pause_before < len(plan.sequence)
 
 
-def test_d_changes_only_while_clk_is_low():
-    for cycle in range(1, len(SEQUENCE)):
-        assert TIMING.fall(cycle - 1) + TIMING.edge < TIMING.change(cycle)
-        assert TIMING.change(cycle) + TIMING.edge < TIMING.rise(cycle)
+@pytest.mark.parametrize("plan", PLANS.values())
+def test_d_changes_only_while_clk_is_low(plan):
+    edge = plan.timing.edge
+    for cycle in range(1, len(plan.sequence)):
+        assert plan.fall(cycle - 1) + edge < plan.change(cycle)
+        assert plan.change(cycle) + edge < plan.rise(cycle)
 
 
 def test_pause_lengthens_only_the_low_time_before_its_cycle():
-    period = TIMING.low + TIMING.high
-    assert TIMING.rise(PAUSE_BEFORE) - TIMING.rise(PAUSE_BEFORE - 1) == pytest.approx(period + TIMING.pause)
-    assert TIMING.rise(PAUSE_BEFORE + 1) - TIMING.rise(PAUSE_BEFORE) == pytest.approx(period)
-    assert TIMING.stop > TIMING.fall(len(SEQUENCE) - 1)
+    plan, timing = EVERY_PAIR, EVERY_PAIR.timing
+    period = timing.low + timing.high
+    assert plan.rise(plan.pause_before) - plan.rise(plan.pause_before - 1) == pytest.approx(period + timing.pause)
+    assert plan.rise(plan.pause_before + 1) - plan.rise(plan.pause_before) == pytest.approx(period)
+    assert plan.stop > plan.fall(len(plan.sequence) - 1)
 
 
-def test_columns_hold_both_kinds_of_cell_and_both_rail_loads():
-    found = columns()
+def test_every_pair_plan_holds_both_kinds_of_cell_and_both_rail_loads():
+    found = EVERY_PAIR.columns
     sizes = sorted(len(each.cells) for each in found)
     assert sizes[0] == 1 and sizes[-1] == 8
     eight = next(each for each in found if len(each.cells) == 8)
@@ -51,6 +56,22 @@ def test_columns_hold_both_kinds_of_cell_and_both_rail_loads():
     assert {cell.heavy_y for cell in eight.cells} == {False, True}
     assert {each.heavy_rails for each in found} == {False, True}
     assert {cell.own_driver for each in found if each.heavy_rails for cell in each.cells} == {False, True}
+
+
+def test_samples_plan_takes_two_whole_columns_of_both_kinds_on_both_rail_loads():
+    found = SAMPLES.columns
+    assert [len(each.cells) for each in found] == [8, 8]
+    assert sorted(each.heavy_rails for each in found) == [False, True]
+    for each in found:
+        assert sum(cell.own_driver for cell in each.cells) == 4
+
+
+def test_samples_plan_turns_one_own_leg_on_from_either_previous_y():
+    own = Cell(True, False)
+    sequence = SAMPLES.sequence
+    previous = {own.legs(sequence[cycle - 1]) > 0 for cycle in range(1, len(sequence)) if own.legs(sequence[cycle]) == 1}
+    assert previous == {False, True}
+    assert any(own.legs(state) == 0 for state in sequence)
 
 
 # Loads from the Liberty
@@ -135,20 +156,31 @@ def test_deck_drives_clk_and_d_through_kit_buffers_and_loads_y():
     assert re.search(rf"(?m)^ceight_wire_y0 eight_wire_y0 0 {column.LIGHT_Y_FF:g}f$", text)
     assert text.startswith(f"* {CELL}") and text.rstrip().endswith(".end")
     measures = re.findall(r"(?m)^\.meas tran (\w+) ", text)
-    assert len(measures) == len(set(measures)) == 11 * len(SEQUENCE) * len(column.QUANTITIES)
+    assert len(measures) == len(set(measures)) == 11 * len(EVERY_PAIR.sequence) * len(column.QUANTITIES)
+
+
+def test_samples_deck_loads_the_heavy_column_and_measures_sixteen_cells():
+    loads = read_loads(LOADS)
+    text = deck("header.spice", "cells.spice", VDD, loads, SAMPLES)
+    assert rail_capacitor(text, "eight_max_b_n") == pytest.approx(150.0 - 4 * 2.0)
+    assert rail_capacitor(text, "eight_max_ref") == pytest.approx(200.0 - 8 * 0.5 - 4 * 2.0 - 3.0)
+    assert rail_capacitor(text, "eight_wire_a") == pytest.approx(column.WIRE_FF * 8)
+    assert not re.search(r"(?m)^ceight_\w+_y\d \S+ 0 250f$", text)
+    measures = re.findall(r"(?m)^\.meas tran (\w+) ", text)
+    assert len(measures) == len(set(measures)) == 16 * len(SAMPLES.sequence) * len(column.QUANTITIES)
 
 
 # Log
 
-ONE = (Column("one", True, (Cell(True, False),)),)
+ONE = Plan((Column("one", True, (Cell(True, False),)),), EVERY_PAIR.sequence, EVERY_PAIR.pause_before)
 
 
-def log_for(levels, chosen=ONE, vdd=VDD):
+def log_for(levels, plan=ONE, vdd=VDD):
     """A log in which every cell decides as levels gives for each cycle (1, 0 or None for unresolved)."""
     lines = ["Circuit: column"]
-    for each in chosen:
+    for each in plan.columns:
         for index, cell in enumerate(each.cells):
-            for cycle, state in enumerate(SEQUENCE):
+            for cycle, state in enumerate(plan.sequence):
                 decided = levels(cell, cycle)
                 outputs = {1: (vdd, 0.0), 0: (0.0, vdd), None: (vdd, vdd)}[decided]
                 values = {"bl": vdd - 0.3, "bl_n": vdd - 0.3 + (0.1 if cell.legs(state) else -0.2),
@@ -158,7 +190,7 @@ def log_for(levels, chosen=ONE, vdd=VDD):
 
 
 def right(cell, cycle):
-    return int(cell.legs(SEQUENCE[cycle]) > 0)
+    return int(cell.legs(ONE.sequence[cycle]) > 0)
 
 
 def test_right_log_gives_every_decision_right():
@@ -202,15 +234,16 @@ def test_amplifier_is_resolved_only_past_both_levels(out1, out2, decided):
 @pytest.mark.parametrize("y, decided", [(0.51, 1), (0.49, 0)])
 def test_y_is_read_at_half_the_supply(y, decided):
     each = Column("one", False, (Cell(False, False),))
-    values = {measure_name(each, 0, cycle, quantity): 0.0 for cycle in range(len(SEQUENCE)) for quantity in column.QUANTITIES}
+    plan = Plan((each,), ONE.sequence, ONE.pause_before)
+    values = {measure_name(each, 0, cycle, quantity): 0.0 for cycle in range(len(plan.sequence)) for quantity in column.QUANTITIES}
     values[measure_name(each, 0, 4, "y")] = y * VDD
-    assert judge(values, VDD, (each,))[4].y == decided
+    assert judge(values, VDD, plan)[4].y == decided
 
 
 # Least one-leg differential
 
 def decision(legs, diff, column_name="one"):
-    return Decision(column_name, 0, 0, int(legs > 0), legs, diff, 1, 1)
+    return Decision(column_name, 0, 0, "00", int(legs > 0), legs, diff, 1, 1)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -239,7 +272,7 @@ def fake_run(monkeypatch, log):
         return log
 
     monkeypatch.setattr(column, "simulate", simulate)
-    monkeypatch.setattr(column, "columns", lambda: ONE)
+    monkeypatch.setattr(column, "PLANS", {"every_pair": ONE, "samples": SAMPLES})
     return decks
 
 
@@ -254,7 +287,13 @@ def test_command_prints_the_figures_and_keeps_the_decisions(tmp_path, capsys, mo
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     assert printed == {"decision_right": "1", "wrong": "0", "single_leg_mv": "100.0000", "wrong_one": "0"}
     assert len(decks) == 1 and f'.include "{tmp_path / "cells.spice"}"' in decks[0]
-    assert len((tmp_path / "run/decisions.txt").read_text().splitlines()) == len(SEQUENCE) + 1
+    assert len((tmp_path / "run/decisions.txt").read_text().splitlines()) == len(ONE.sequence) + 1
+
+
+def test_unknown_plan_is_refused(tmp_path, capsys, monkeypatch):
+    fake_run(monkeypatch, log_for(right))
+    with pytest.raises(SystemExit):
+        column.main(arguments(tmp_path) + ["--plan", "every_cycle"])
 
 
 def test_failed_log_exits_non_zero_and_prints_no_figure(tmp_path, capsys, monkeypatch):
@@ -265,7 +304,7 @@ def test_failed_log_exits_non_zero_and_prints_no_figure(tmp_path, capsys, monkey
 
 
 def test_failed_simulation_exits_non_zero(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(column, "columns", lambda: ONE)
+    monkeypatch.setattr(column, "PLANS", {"every_pair": ONE})
     (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n.include nokit_models.lib\n")
     (tmp_path / "cells.spice").write_text("")
     assert column.main(arguments(tmp_path)) == 1

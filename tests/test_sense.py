@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from benches.column import TIMER, read_loads
 from benches.sense_hand import (AGREEMENT, CELL, CYCLE, START, WIDTH, HandError, agrees, bench_lines, calculate,
                                 exposed_netlist, hand_growth, read_point, read_window)
 
@@ -237,3 +238,19 @@ def test_every_sense_row_states_the_same_sense_voltage():
     limits = {row["name"]: row.get("min") for row in config["spec"] if row.get("figure") == "sense.sense_mv"}
     assert {"sense", "sense_reduced"} <= set(limits)
     assert len(set(limits.values())) == 1 and None not in limits.values()
+
+
+def test_loaded_rails_stay_within_the_drivers_limit():
+    config = tomllib.loads((REPO / "signoff/clsense.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "sense_loaded")
+    heaviest = max(row["at"]["load"])
+    assert row["at"]["fanout"] and max(row["at"]["fanout"]) == 8
+    totals = []
+    for corner in row["corners"]:
+        loads = read_loads(REPO / f"lib/clsense_{corner}.lib")
+        pins = 8 * (loads.pins[CELL, "REF"] + loads.pins[CELL, "B_N"]) + loads.pins[TIMER, "REF"]
+        limit = min(loads.x, loads.x_n)
+        assert heaviest + pins <= limit
+        totals.append((limit, heaviest + pins))
+    least, total = min(totals)
+    assert total >= 0.95 * least
