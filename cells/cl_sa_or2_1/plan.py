@@ -29,10 +29,10 @@ LANE_LIFT = 0.30
 
 # Room added to the least pitches, by the index of the column on the left
 ROOM = {
-    0: 0.07,    # the clk_b contact clear of the CLK gate line
-    1: 0.07,    # B_N's contact clear of the clk_b gate line
-    3: 0.14,    # A's contact clear of REF's gate line
-    4: 0.67,    # BL's jumper contact between BL_N and the MOS capacitor's gate
+    0: 0.03,    # the CLK gate line clear of XN_VG's wider diffusion
+    1: 0.03,    # the clk_b gate line clear of LEGB's wider diffusion
+    3: 0.03,    # LEGA's diffusion clear of the lifted REF's gate
+    4: 0.52,    # BL's jumper contact between BL_N and the MOS capacitor's gate
     6: 0.06,    # IN1's diffusion clear of LATCH1's gate line, and out2's contact clear of IN1's gate
     7: 0.03,    # IN1's diffusion clear of TAILa's gate line, and RESET1's gate clear of RESET3's diffusion
     10: 0.03,   # IN2's diffusion clear of TAILb's gate line, and RESET2's gate clear of RESET4's diffusion
@@ -59,6 +59,9 @@ BL_N_CROSSING = 2.22
 BL_STEP = 0.26
 BL_OFFSET = 0.45
 BL_END = 2.06
+# The MOS capacitor's gate comes down to the VG lane on a line of least width, which leaves room
+# for BL's jumper contact beside it.
+CAPACITOR_LINE = 0.13
 
 # Channel tracks of the amplifier. tail runs lowest, over the TAIL fingers' VSS contacts; x1 and
 # x2 above it, then four tracks for the bit-lines and the outputs. Left of the axis the
@@ -99,6 +102,8 @@ Y_HIGH = 2.56
 
 # A gate contact moved sideways over a region that keeps out of the channel
 CONTACT_SHIFT = 0.185
+# clk_b's contact moves less, so that its pad clears both the CLK gate line and LEGB's diffusion.
+CLOCK_BAR_SHIFT = 0.10
 
 
 def draw(cell):
@@ -127,7 +132,7 @@ def lane(cell, net, regions, contacts=()):
 def legs(cell):
     # clk_b from the left edge to the VG controller
     cell.through(0, "clk_b")
-    clock_bar = cell.gate("XN_VG", CLOCK_BAR, dx=-CONTACT_SHIFT)
+    clock_bar = cell.gate("XN_VG", CLOCK_BAR, dx=-CLOCK_BAR_SHIFT)
     cell.wire("clk_b", CLOCK_BAR, cell.contact_x("n", 0), clock_bar)
 
     # CLK on the inverter, and over the PMOS strip on the precharge gates
@@ -148,7 +153,7 @@ def legs(cell):
     cell.pin("REF", ref, REF)
 
     # VG on the lane from both leg regions to the MOS capacitor's gate
-    capacitor = cell.gate("XP_VGCAP", LANE)
+    capacitor = cell.gate("XP_VGCAP", LANE, line=CAPACITOR_LINE)
     lane(cell, "VG", [2, 4], [capacitor])
 
     # BL straight across, then under BL_N on a poly jumper, and up to its track
