@@ -32,17 +32,16 @@ ROOM = {
     0: 0.03,    # the CLK gate line clear of XN_VG's wider diffusion
     1: 0.03,    # the clk_b gate line clear of LEGB's wider diffusion
     3: 0.03,    # LEGA's diffusion clear of the lifted REF's gate
-    4: 0.52,    # BL's jumper contact between BL_N and the MOS capacitor's gate
+    4: 0.60,    # BL's jumper contact beside the capacitor's gate, and out1's stub to match out2
     6: 0.06,    # IN1's diffusion clear of LATCH1's gate line, and out2's contact clear of IN1's gate
     7: 0.03,    # IN1's diffusion clear of TAILa's gate line, and RESET1's gate clear of RESET3's diffusion
     10: 0.03,   # IN2's diffusion clear of TAILb's gate line, and RESET2's gate clear of RESET4's diffusion
     11: 0.06,   # LATCH2's gate line clear of IN2's diffusion
     15: 0.07,   # y_n's contacts on YHOLD clear of SET's gate
 }
-# out1's riser between the MOS capacitor and LATCH1, and how far short of the legs its stub ends
+# out1's riser between the MOS capacitor and LATCH1
 RISER_LEFT = 0.72
 RISER_RIGHT = 0.71
-STUB_TRIM = 0.14
 # From each TAIL finger to the keeper: the tail's drop to the lane, the x jumper and out2's step
 TAIL_TO_KEEPER = 1.93
 TAIL_DROP = 0.65
@@ -186,7 +185,7 @@ def amplifier(cell):
     # out2 passes through the NAND latch on its way to SET, while out1 reaches RESETL on a short
     # poly bridge, so out1 gets a stub over the MOS capacitor and BL_N's precharge device to match.
     stub = cell.contact_x("p", 4) + 0.13 + 0.18
-    cell.wire("out1", HIGH, stub + STUB_TRIM, riser)
+    cell.wire("out1", HIGH, stub, riser)
     cell.extend("p", IN1, HIGH, "out1")
     out2_n = cell.contact_x("n", RESETL, "out2")
     cell.extend("n", RESETL, HIGH, "out2")
