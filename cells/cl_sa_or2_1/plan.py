@@ -145,10 +145,10 @@ def legs(cell):
     cell.metal1("B_N", b_n - 0.13, LEGS - 0.08, b_n + 0.13, LEGS + 0.32)
     cell.pin("B_N", b_n, LEGS)
     a = cell.gate("XN_LEGA", LEGS, dx=CONTACT_SHIFT)
-    cell.metal1("A", a - 0.13, LEGS - 0.08, a + 0.27, LEGS + 0.22)
+    cell.metal1("A", a - 0.195, LEGS - 0.08, a + 0.155, LEGS + 0.22)
     cell.pin("A", a, LEGS)
-    ref = cell.gate("XN_REF", REF, dx=-CONTACT_SHIFT)
-    cell.metal1("REF", ref - 0.31, REF - 0.08, ref + 0.13, REF + 0.16)
+    ref = cell.gate("XN_REF", REF, dx=-CONTACT_SHIFT - 0.07)
+    cell.metal1("REF", ref - 0.31, REF - 0.08, ref + 0.20, REF + 0.16)
     cell.pin("REF", ref, REF)
 
     # VG on the lane from both leg regions to the MOS capacitor's gate
