@@ -4,7 +4,8 @@
 XP_PREBL BL CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XP_EQ BL CLK BL_N VDD sg13_lv_pmos w=0.50u l=0.13u
 XP_PREBLN BL_N CLK VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-* literal legs (type 1 on A, type 2 on B) and the reference leg at half width
+* literal legs (type 1 on A, type 2 on B) and the reference leg at half width. The literal legs
+* are twice as long, and their lower threshold turns them on first when a literal rises with REF.
 XN_LEGA BL A VG VSS sg13_lv_nmos w=0.60u l=0.26u
 XN_LEGB BL B_N VG VSS sg13_lv_nmos w=0.60u l=0.26u
 XN_REF BL_N REF VG VSS sg13_lv_nmos w=0.30u l=0.13u
