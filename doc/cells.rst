@@ -219,8 +219,8 @@ delays SAE by one step. When REF falls, rbl is precharged again and SAE falls.
      - supply
      - Metal1 rails
 
-The legs have the column's leg size, 0.60 um by 0.13 um, so the replica's
-current follows that of a column's leg at every corner. The buffer is sized
+The legs are 0.60 um by 0.13 um, as wide as a column's literal leg and as
+long as its reference leg. The buffer is sized
 for a fanout of eight amplifiers at about 6 fF of gate and wire each, which is
 46.8 fF, the second point of the load grid. The satim legs study
 (doc/studies/satim.rst) gives the delay for 1 to 8 dummy legs. Each leg adds
@@ -342,8 +342,8 @@ pins take one rail each: A takes X of input A and B_N takes X_N of input B,
 so in pin values Y = A | B_N. While CLK is low, three PMOS precharge and
 equalise the bit-lines BL and BL_N and an NMOS on the inverted clock holds VG
 at VSS. When CLK rises, VG floats. A literal rail that rises turns on its leg
-(0.60 um), which pulls BL into VG, and REF turns on the reference leg (0.30 um),
-which pulls BL_N into VG. SAE then fires a StrongARM amplifier, whose outputs
+(0.60 um by 0.26 um), which pulls BL into VG, and REF turns on the reference leg
+(0.30 um by 0.13 um), which pulls BL_N into VG. SAE then fires a StrongARM amplifier, whose outputs
 out1 and out2 set a NAND latch that drives Y. Y holds through precharge until
 the next rising edge of SAE, so the cell is described in Liberty as a
 flip-flop clocked by SAE.
@@ -383,6 +383,18 @@ is high. With a capacitor of 1.00 um by 0.50 um, VG took so much charge that
 BL, BL_N and VG met within about 1 ns at 1.2 V, and the decision was lost when
 SAE came late. In each NAND gate the device driven by the amplifier sits
 next to VSS, so its gate sees the same load whichever state the latch holds.
+
+The literal legs are twice as long as the reference leg, because the
+threshold of sg13_lv_nmos falls as the channel grows longer. In the threshold
+study of commit e579f0c (``python -m clsense.threshold``, build/vth/thresholds.rst)
+the literal leg's threshold lies 116 to 154 mV below the reference leg's at
+all fifteen process and temperature points, for example 327 against 459 mV
+at mos_tt and 25 C. A literal that rises together with REF therefore turns
+its leg on first, and BL leads BL_N from the start. Both legs then work near
+threshold while VG rises behind their gates, and there a threshold lead of
+this size holds the sign of the differential against the legs' mismatch,
+while a width ratio of two alone does not. The reference leg keeps half the
+width, so it still pulls BL_N into VG when no literal is high.
 
 The amplifier's devices are given below. The tail device is drawn as two
 fingers, one in each half of the layout, and LVS merges them. The latch NMOS,
@@ -429,17 +441,17 @@ their reset PMOS on poly jumpers. Each output runs the width of the amplifier
 to the other half's gates, and the two change tracks on the axis, so that
 each carries the other's wiring in one half. out2 passes through the NAND
 latch on its way to the SET gate, while out1 reaches RESETL on a short poly
-bridge, so out1 carries a Metal1 stub over the MOS capacitor whose length
-makes the offset without mismatch symmetric about zero. The layout still puts
+bridge, so out1 carries a Metal1 stub over the MOS capacitor and BL_N's
+precharge device, which brings its capacitance within 0.03 fF of out2's. The layout still puts
 an NMOS and a PMOS with different gates in one column where it can (split
 columns), and runs VG and the tail on a Metal1 lane under the NMOS strip.
 
-The extraction of commit 0388661 gives x1 and x2 1.716 and 1.720 fF, and
-out1 and out2 4.207 and 4.250 fF, couplings included, with equal diffusion
+The extraction of commit c0c768f gives x1 and x2 1.716 and 1.720 fF, and
+out1 and out2 4.224 and 4.250 fF, couplings included, with equal diffusion
 areas on each pair. The outputs' long tracks make them about three times as
 heavy as in the first drawing of the cell, and SAE to Y at typ_1p20V_25C is
 about 60 ps slower. The area below is that of ``signoff run
-signoff/clsense.toml`` at commit 0388661.
+signoff/clsense.toml`` at commit c0c768f.
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +472,7 @@ signoff/clsense.toml`` at commit 0388661.
      - 0.971
 
 SAE to Y at an input slew of 96.6 ps and a load of 23.4 fF, from the Liberty
-files committed at 5263fc2:
+files committed at c0c768f:
 
 .. list-table::
    :header-rows: 1
@@ -469,20 +481,20 @@ files committed at 5263fc2:
      - SAE to Y, rise and fall (ps)
      - Y slew, rise and fall (ps)
    * - typ_1p20V_25C
-     - 450, 473
-     - 284, 235
+     - 449, 473
+     - 283, 235
    * - slow_1p08V_125C
-     - 735, 780
-     - 454, 391
+     - 733, 782
+     - 452, 391
    * - fast_1p32V_m40C
-     - 303, 317
-     - 182, 162
+     - 302, 316
+     - 181, 162
    * - typ_0p77V_25C
-     - 1517, 1701
-     - 878, 914
+     - 1499, 1699
+     - 866, 914
    * - slow_0p693V_m40C
-     - 6001, 6879
-     - 2891, 3630
+     - 7411, 6851
+     - 3386, 3630
 
 The Liberty holds no setup or hold of A and B_N yet. They will be judged on Y
 against an opposing offset equal to the sense voltage, and signoff/pending
@@ -513,9 +525,12 @@ take the REF rail itself, so the literal reaches 50 % exactly with REF at
 every corner. The bench runs three cycles from the DC operating point and
 prints V(BL_N) - V(BL) at SAE's 50 % crossing in the third, with the sign
 that a right decision gives, and whether the amplifier and Y decided right.
+Its load parameter puts a given wire on each literal and REF rail, and the
+sense_loaded row sets 128 fF, which with the pins of eight cells and the
+timer takes the REF rail to cl_drv_1's max_capacitance at slow_1p08V_125C.
 The table gives that differential in mV, from the run of ``signoff run
-signoff/clsense.toml`` at 0388661 on the extracted cells. A star marks a wrong
-or unresolved decision.
+signoff/clsense.toml`` at c0c768f on the extracted cells. Every decision was
+right.
 
 .. list-table::
    :header-rows: 1
@@ -527,52 +542,86 @@ or unresolved decision.
      - typ_0p77V_25C
      - slow_0p693V_m40C
    * - 0, one
-     - 263
-     - 229
+     - 262
+     - 228
      - 305
      - 133
      - 88
    * - 0, eight
-     - 319
-     - 278
-     - 364
-     - 165
+     - 317
+     - 276
+     - 362
+     - 164
      - 108
    * - 1, one
-     - 116
-     - 117
-     - 119
-     - 63
-     - 41 *
+     - 239
+     - 224
+     - 258
+     - 189
+     - 147
    * - 1, eight
-     - 123
-     - 126
-     - 120
-     - 65
-     - 44 *
+     - 298
+     - 286
+     - 318
+     - 205
+     - 152
    * - 2, one
-     - 317
-     - 270
-     - 375
-     - 126
-     - 38 *
+     - 361
+     - 314
+     - 420
+     - 186
+     - 97
    * - 2, eight
-     - 368
-     - 322
-     - 428
-     - 161
-     - 63 *
+     - 419
+     - 374
+     - 480
+     - 218
+     - 119
+   * - 0, one, loaded rails
+     - 163
+     - 141
+     - 195
+     -
+     -
+   * - 0, eight, loaded rails
+     - 201
+     - 174
+     - 236
+     -
+     -
+   * - 1, one, loaded rails
+     - 234
+     - 225
+     - 257
+     -
+     -
+   * - 1, eight, loaded rails
+     - 264
+     - 252
+     - 286
+     -
+     -
+   * - 2, one, loaded rails
+     - 188
+     - 186
+     - 213
+     -
+     -
+   * - 2, eight, loaded rails
+     - 222
+     - 215
+     - 249
+     -
+     -
 
-The same run gave an offset mean of -1.1, -1.2 and -0.7 mV and a sigma of
-22.8, 22.6 and 22.8 mV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C.
-The sigma misses its 22 mV by less than a millivolt, and signoff/pending lists
-it. Thirty samples give a sigma only to about 13 %, and ``signoff sim
-signoff/clsense.toml offset --corner typ_1p20V_25C --samples 100`` at
-0388661 gave a sigma of 20.0 mV and a mean of -3.8 mV. Without mismatch the
-flip points from Y high and from Y low lie as below, in mV, from ``signoff
-sim signoff/clsense.toml offset --samples 0`` at 5263fc2, with and without
-``--schematic``. Even the schematic flips at two points, because the held
-NAND latch loads out1 and out2 unequally.
+The same run gave an offset mean of 2.3 to 2.7 mV and a sigma of 15.6 to
+16.1 mV at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Thirty samples
+give a sigma only to about 13 %, and ``signoff sim signoff/clsense.toml offset
+--corner typ_1p20V_25C --samples 100`` at c0c768f gave a sigma of 19.8 mV and
+a mean of 1.8 mV. Without mismatch the flip points from Y high and from Y low
+lie as below, in mV, from ``signoff sim signoff/clsense.toml offset --samples
+0`` at c0c768f, with and without ``--schematic``. Even the schematic flips at
+two points, because the held NAND latch loads out1 and out2 unequally.
 
 .. list-table::
    :header-rows: 1
@@ -581,94 +630,62 @@ NAND latch loads out1 and out2 unequally.
      - Extracted, from Y high and Y low
      - Schematic, from Y high and Y low
    * - typ_1p20V_25C
-     - 0.6, -0.6
+     - -0.6, -1.8
      - 1.8, -1.8
    * - slow_1p08V_125C
-     - 0.6, -0.6
+     - -0.6, -1.8
      - 0.6, -0.6
    * - fast_1p32V_m40C
-     - 1.8, -0.6
+     - 0.6, -1.8
      - 2.9, -2.9
 
-At slow_0p693V_m40C the amplifier does not resolve vectors 1 and 2 within the
-CLK high time of 25 ns, and the differentials at the reduced supply fall short
-of the sense voltage. The reduced supply is provisional until the column
-mismatch bench sets it.
+At slow_0p693V_m40C with one cell on SAE, the no-leg and two-leg vectors fall
+short of the sense voltage, at 88 and 97 mV. The reduced supply is
+provisional until the column mismatch bench sets it.
 
-benches/column.py judges whole columns in every cycle. One ngspice run at
-each corner holds four columns, each with its own cl_drv_1 drivers, a REF
-driver and cl_satim_1, with CLK through a sg13g2_buf_4 and each D through a
-sg13g2_buf_1 from 50 ps edges. Eight cells share one SAE on 1.5 fF of wire a
-pin, four with B_N on the REF rail and four on their own driver's X_N. Three
-single cells have an SAE of their own: one with B_N on the REF rail on wire,
-and one of each kind with every rail loaded up to cl_drv_1's
-max_capacitance, which the bench reads from the corner's Liberty. Half of
-the cells drive the max_capacitance of Y and the others 1 fF. The inputs walk
-17 cycles of 8 ns from the DC point, which take every ordered pair of input
-states once, with 30 ns of precharge before the twelfth, a one-leg cycle. At
-the end of every evaluation out1 and out2 must have resolved the right way and
-Y must lie on the right side of half the supply. The column_decision row runs
-at the three 1.2 V corners and column_decision_hot at ff, 1.32 V and 125 C,
-which no corner of the library covers. The table gives the wrong decisions of
-each column in 17 cycles and the least one-leg differential at SAE, from the
-run at 0388661.
+benches/column.py judges whole columns in every cycle, in one of two plans.
+Each column has its own cl_drv_1 drivers, a REF driver and cl_satim_1, with
+CLK through a sg13g2_buf_4 and each D through a sg13g2_buf_1 from 50 ps
+edges, and a cell's rails are either on 1.5 fF of wire a pin or loaded up to
+cl_drv_1's max_capacitance, which the bench reads from the corner's Liberty.
+Each evaluation is 4 ns after 4 ns of precharge. At the end of every
+evaluation out1 and out2 must have resolved the right way and Y must lie on
+the right side of half the supply.
 
-.. list-table::
-   :header-rows: 1
+The every_pair plan, which the column_decision rows run, holds four columns
+in one ngspice run. Eight cells share one SAE on wire, four with B_N on the
+REF rail and four on their own driver's X_N. Three single cells have an SAE of
+their own: one with B_N on the REF rail on wire, and one of each kind with
+loaded rails. Half of the cells drive the max_capacitance of Y and the others
+1 fF. The inputs walk 17 cycles from the DC point, which take every ordered
+pair of input states once, with 30 ns of precharge before the twelfth, a
+one-leg cycle. The column_decision row runs at the three 1.2 V corners and
+column_decision_hot at ff, 1.32 V and 125 C, which no corner of the library
+covers.
 
-   * - Corner
-     - Eight cells, wire
-     - One cell, B_N on REF, wire
-     - One cell, B_N on REF, loaded rails
-     - One cell, own B_N driver, loaded rails
-     - Least one-leg differential (mV)
-   * - typ_1p20V_25C
-     - 0
-     - 0
-     - 12
-     - 0
-     - 80.5
-   * - slow_1p08V_125C
-     - 0
-     - 0
-     - 0
-     - 0
-     - 81.7
-   * - fast_1p32V_m40C
-     - 0
-     - 0
-     - 1
-     - 2
-     - 75.0
-   * - ff, 1.32 V, 125 C
-     - 0
-     - 0
-     - 0
-     - 0
-     - 107.5
+The samples plan is for the kit's mismatch models, where every cell is a
+sample of its own. It holds two columns of eight cells, four with B_N on the
+REF rail and four on their own driver, one column on wire and one with
+loaded rails, and every Y drives 1 fF. Its five cycles turn one leg on in
+every cell after the DC point and after 30 ns of precharge, and turn the
+own-driver cells' single leg on in steady clocking from both previous values
+of Y. The column_decision_samples row runs it in 4 samples at each 1.2 V
+corner, and every sample must decide right. A run takes about 50 s on one
+core.
 
-The single cells on loaded rails still decide 0 at typ_1p20V_25C and
-fast_1p32V_m40C, from 69 to 87 mV at SAE, and signoff/pending lists the row.
-At typ_1p20V_25C it happens in the two-leg cycles, and in the cycle after each
-such one Y, which drives 297 fF, has not yet come back by the end of the
-evaluation. The offset bench, which drives the bit-lines from ideal sources,
-finds the amplifier centred, so what remains comes with the bit-lines. BL_N
-crosses the whole amplifier to reach IN2 and couples 1.06 fF to x1 and x2,
-where BL couples 0.03 fF, and x1 and x2 fall by most of the supply while the
-amplifier integrates. In a probe of the extracted netlist of 5263fc2 with BL
-given the same couplings to x1 and x2 (0.52 and 0.54 fF), every column decided
-right at typ_1p20V_25C and fast_1p32V_m40C, while 1.7 fF from BL to ground
-made the one-leg cycles decide 0 in every column. BL therefore needs the same
-couplings to x1 and x2 as BL_N, and signoff/pending lists the row until it has
-them.
+In the run at c0c768f every cell decided right in every cycle of both plans.
+The least one-leg differentials at SAE were 231.1, 220.7 and 228.8 mV in the
+every_pair plan at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C and
+192.4 mV at ff, 1.32 V and 125 C. In the samples plan they were 192.0 to
+243.1 mV over the twelve samples.
 
 The hand calculation, ``python -m benches.sense_hand --netlists extracted``,
 takes the leg currents from a DC run and the bit-line capacitances from an AC
 run at typ_1p20V_25C, one cell, vector 1, in a 20 ps window that starts 20 ps
-after REF's 50 % crossing. At 0388661 it gives 34.2 mV against 27.6 mV from
-the deck (a ratio of 0.81, within the 0.75 to 1.25 that the script accepts).
+after REF's 50 % crossing. At c0c768f it gives 52.8 mV against 46.7 mV from
+the deck (a ratio of 0.88, within the 0.75 to 1.25 that the script accepts).
 The hand figure leaves out REF's and VG's coupling into the bit-lines, and it
-reads about a quarter high.
+reads about an eighth high.
 
 The offset of one sample was found a second way, with ``python3
 benches/offset_ramp.py`` on the run folder of the first sample at
@@ -677,13 +694,12 @@ stairs with SAE fired once a stair, and found the flip at 34.75 and 33.25 mV
 from Y high and low, against 34.57 and 33.40 mV from the bench's bisection.
 
 Three planted faults in tests/faults/ name the sense row, and in the run at
-0388661 ``signoff`` caught two of them. The reference leg at 0.60 um brought
-vector 1 down to 5.6 mV at slow_1p08V_125C, and VG cut from its controller
-gave -118.8 mV in vector 2 at fast_1p32V_m40C. cl_satim_1 cut to one dummy
-leg takes the row's least value from 115.9 to 110.3 mV (typ_1p20V_25C, one
-cell, vector 1), which the row does not see, so signoff/pending lists the
-fault. Its earlier catch at fast_1p32V_m40C rested on the 3 mV by which the
-first drawing's vector 1 cleared the row there.
+c0c768f ``signoff`` caught one of them. VG cut from its controller gave
+-113.5 mV in vector 2 at fast_1p32V_m40C. The reference leg at 0.60 um takes
+the row's least value from 224.4 to 151.6 mV (slow_1p08V_125C, one cell,
+vector 1), because the literal legs' lead in threshold, not the width ratio,
+carries the one-leg case, and cl_satim_1 cut to one dummy leg takes it to
+214.5 mV. The row sees neither, and signoff/pending lists both faults.
 
 The characterisation of cl_sa_or2_1 alone, with the characteriser and
 extracted netlist of 494283e, as ``taskset -c 0,1 python -m

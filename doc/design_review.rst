@@ -437,3 +437,25 @@ gives only the finding that the layout has answered so far.
      - Two mirror halves about the keeper.
      - Built
      - The offset_centre row and the column bench.
+
+Found in the built cells
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 9 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+     - Covered by
+   * - 1
+     - Under mismatch, a literal rising with REF lost the one-leg race on
+       loaded rails.
+     - high
+     - Literal legs 0.26 um long, whose lower threshold leads the
+       reference leg.
+     - Built
+     - The column_decision_samples and sense_loaded rows.

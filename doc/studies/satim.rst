@@ -4,8 +4,9 @@ Satim legs study
 cl_satim_1 makes SAE from REF. A replica bit-line (rbl) is precharged through a
 PMOS while REF is low and discharged through one leg gated by REF, and the SAE
 buffer, an inverter of two fingers, turns its fall into the rise of SAE. Each
-dummy leg is an NMOS of the column's leg size with its gate at VSS, which adds
-the junction and overlap capacitance of one leg to rbl. This study measures how
+dummy leg is an NMOS as wide as a column's literal leg (0.60 um by 0.13 um)
+with its gate at VSS, which adds the junction and overlap capacitance of one leg
+to rbl. This study measures how
 the REF to SAE delay grows with the number of dummy legs, and whether it grows
 in equal steps.
 
