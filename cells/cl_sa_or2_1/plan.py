@@ -101,6 +101,11 @@ Y_HIGH = 2.56
 
 # A gate contact moved sideways over a region that keeps out of the channel
 CONTACT_SHIFT = 0.185
+# The A and REF pins stand one above the other. A's pad reaches left of its contact and REF's
+# contact moves further left than the others, so that at every site offset each of the two keeps a
+# Metal2 track of its own for the router.
+A_PAD_LEFT = 0.195
+REF_CONTACT_SHIFT = 0.255
 # clk_b's contact moves less, so that its pad clears both the CLK gate line and LEGB's diffusion.
 CLOCK_BAR_SHIFT = 0.10
 
@@ -145,9 +150,9 @@ def legs(cell):
     cell.metal1("B_N", b_n - 0.13, LEGS - 0.08, b_n + 0.13, LEGS + 0.32)
     cell.pin("B_N", b_n, LEGS)
     a = cell.gate("XN_LEGA", LEGS, dx=CONTACT_SHIFT)
-    cell.metal1("A", a - 0.195, LEGS - 0.08, a + 0.155, LEGS + 0.22)
+    cell.metal1("A", a - A_PAD_LEFT, LEGS - 0.08, a + 0.155, LEGS + 0.22)
     cell.pin("A", a, LEGS)
-    ref = cell.gate("XN_REF", REF, dx=-CONTACT_SHIFT - 0.07)
+    ref = cell.gate("XN_REF", REF, dx=-REF_CONTACT_SHIFT)
     cell.metal1("REF", ref - 0.31, REF - 0.08, ref + 0.20, REF + 0.16)
     cell.pin("REF", ref, REF)
 
