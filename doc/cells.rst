@@ -378,8 +378,10 @@ flip-flop clocked by SAE.
 
 VG carries a PMOS capacitor of 0.60 um by 0.30 um. It is small on purpose.
 When VG has risen to about a threshold below the gate rails, both legs cut
-off, and BL and BL_N stay where they are, so the differential holds while CLK
-is high. With a capacitor of 1.00 um by 0.50 um, VG took so much charge that
+off, and BL and BL_N stay where they are, so the differential holds for the
+time that cl_satim_1 gives. At hot, fast corners the legs' leakage drains it
+within the CLK high time, so SAE must come from cl_satim_1 on the group's own
+REF rail. With a capacitor of 1.00 um by 0.50 um, VG took so much charge that
 BL, BL_N and VG met within about 1 ns at 1.2 V, and the decision was lost when
 SAE came late. In each NAND gate the device driven by the amplifier sits
 next to VSS, so its gate sees the same load whichever state the latch holds.

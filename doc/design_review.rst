@@ -459,3 +459,10 @@ Found in the built cells
        reference leg.
      - Built
      - The column_decision_samples and sense_loaded rows.
+   * - 2
+     - The datasheet said the differential holds while CLK is high. Leakage
+       drains it at hot, fast corners.
+     - low
+     - SAE must come from cl_satim_1 on the group's REF rail.
+     - Datasheet changed
+     - None. The sense and column benches fire SAE from cl_satim_1.
