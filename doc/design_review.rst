@@ -155,10 +155,11 @@ The sections named in the fix column are those of the clsense architecture.
      - The fault names the sense row. There the all-inputs-low vector of
        cl_sa_or2_1, with the literal and REF together, must fall short of the
        sense voltage (section Planted faults).
-     - Built
+     - Built, but no longer caught
      - tests/faults/reference_leg_1w.patch, whose [[fault]] entry names the
-       sense row. With the reference leg at 0.60 um the differential of
-       vector 1 falls to 6 to 9 mV on the extracted cell.
+       sense row. Since the literal legs were lengthened the row stays above
+       the sense voltage with the fault, and signoff/pending lists it (Found
+       in the built cells, row 3).
    * - 10
      - Planted fault "VG left open". VG starts at 243 mV from leakage and
        still reaches 121 mV in cycle 1, so a one-cycle bench passes. In
@@ -466,3 +467,10 @@ Found in the built cells
      - SAE must come from cl_satim_1 on the group's REF rail.
      - Datasheet changed
      - None. The sense and column benches fire SAE from cl_satim_1.
+   * - 3
+     - A reference leg at 1 W still loses the one-leg race to the literal
+       legs' lower threshold, so the sense row misses it.
+     - low
+     - None. Three attempts to let the width ratio lead lost decisions.
+     - Open
+     - The faults check.
