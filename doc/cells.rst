@@ -346,7 +346,12 @@ at VSS. When CLK rises, VG floats. A literal rail that rises turns on its leg
 (0.30 um by 0.13 um), which pulls BL_N into VG. SAE then fires a StrongARM amplifier, whose outputs
 out1 and out2 set a NAND latch that drives Y. Y holds through precharge until
 the next rising edge of SAE, so the cell is described in Liberty as a
-flip-flop clocked by SAE.
+flip-flop clocked by SAE. CLK must stay high until Y has settled, that is for
+SAE's delay after CLK plus SAE to Y at Y's load, because CLK's fall resets the
+amplifier and ends the latch's set pulse. The Liberty does not constrain CLK's
+fall yet, so static timing does not check this. With 4 ns of evaluation at
+slow_1p08V_125C, a cell whose rails are loaded to cl_drv_1's max_capacitance
+and whose Y drives its max_capacitance keeps the old Y when Y must fall.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +367,7 @@ flip-flop clocked by SAE.
      - X_N rail of input B (type 2 leg)
    * - CLK
      - input
-     - precharge while low, evaluation while high
+     - precharge while low, evaluation while high until Y has settled
    * - REF
      - input
      - reference rail, no earlier than any literal

@@ -474,3 +474,10 @@ Found in the built cells
      - None. Three attempts to let the width ratio lead lost decisions.
      - Open
      - The faults check.
+   * - 4
+     - At the slow corner, loaded rails and a heavy Y kept the old Y after
+       4 ns of evaluation. The datasheet set no CLK high time.
+     - low
+     - The datasheet states it.
+     - Datasheet changed
+     - None. CLK's characterisation is not built.
